@@ -1,0 +1,24 @@
+* ==============================================================================
+* ldo_adaptive_bias.spice  minimum bias and pass-current sense mirrors
+* ==============================================================================
+
+.subckt ldo_adaptive_bias VIN VSS IBIAS PG NBIAS NSENSE PBIAS
+
+* input diode and filter
+XM1   IBIAS NBIAS VSS   VSS  sg13_hv_nmos  w=4u   l=4u   ng=1   ; 2 uA reference, one unit
+XR1   IBIAS NBIAS VSS   rppd  w=1u  l=20u  b=0                    ; keeps pin pickup off the tail gates
+
+* minimum leg
+XM2   PBIAS NBIAS VSS   VSS  sg13_hv_nmos  w=4u   l=4u   ng=1   ; Imin reference, 2 uA
+
+* sense
+XM3   NSENSE PG   VIN   VIN  sg13_hv_pmos  w=2.8u l=0.5u ng=1   ; pass width / 1000
+XM4   NSENSE NSENSE VSS VSS  sg13_hv_nmos  w=8u   l=2u   ng=2   ; up to 10 uA at moderate inversion
+
+* sense into the pull-up reference
+XM5   PBIAS NSENSE VSS  VSS  sg13_hv_nmos  w=8u   l=2u   ng=2   ; one sense current
+
+* pull-up reference diode
+XM6   PBIAS PBIAS VIN   VIN  sg13_hv_pmos  w=4u   l=2u   ng=1   ; buffer pull-up is three of these
+
+.ends ldo_adaptive_bias

@@ -1,0 +1,17 @@
+* ==============================================================================
+* ldo_compensation.spice   Miller capacitor with nulling resistor
+* ==============================================================================
+
+.subckt ldo_compensation EAO VOUT VSS
+
+* nulling resistor
+XR1   EAO   CZ    VSS   rppd  w=1u  l=40u  b=0                    ; about 10 kOhm: zero near the 50 uA output pole
+
+* Miller capacitor
+XC1   CZ    VOUT  cap_cmim  w=80u  l=80u                          ; 9.6 pF, top plate on the Rz side
+
+* wire load
+XC2   CZ    VSS   cparasitic  c=30f                               ; Rz to MIM top plate
+XC3   VOUT  VSS   cparasitic  c=100f                              ; MIM bottom plate over substrate
+
+.ends ldo_compensation

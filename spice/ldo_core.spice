@@ -1,0 +1,20 @@
+* ==============================================================================
+* ldo_core.spice           amplifier, buffer, adaptive bias, compensation
+* ==============================================================================
+
+.include ldo_error_amp.spice
+.include ldo_buffer.spice
+.include ldo_adaptive_bias.spice
+.include ldo_compensation.spice
+
+.subckt ldo_core VIN VSS VREF VFB IBIAS PG VOUT
+
+XAMP   VIN  VSS  VREF  VFB  EAO  NBIAS  NSENSE  ldo_error_amp
+XBUF   VIN  VSS  EAO   PG   PBIAS                ldo_buffer
+XBIAS  VIN  VSS  IBIAS PG   NBIAS  NSENSE  PBIAS ldo_adaptive_bias
+XCOMP  EAO  VOUT VSS                             ldo_compensation
+
+* wire load
+XC1    EAO  VSS  cparasitic  c=50f                                ; amplifier output to follower gate
+
+.ends ldo_core

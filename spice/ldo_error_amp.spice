@@ -1,0 +1,21 @@
+* ==============================================================================
+* ldo_error_amp.spice      NMOS-input error amplifier, load-tracking tail
+* ==============================================================================
+
+.subckt ldo_error_amp VIN VSS VREF VFB EAO NBIAS NSENSE
+
+* input pair
+XM1   MIR   VFB   TAIL  VSS  sg13_hv_nmos  w=20u  l=2u   ng=4   ; 40 um2 for 1 mV sigma, weak inversion for gm
+XM2   EAO   VREF  TAIL  VSS  sg13_hv_nmos  w=20u  l=2u   ng=4
+
+* mirror load
+XM3   MIR   MIR   VIN   VIN  sg13_hv_pmos  w=10u  l=4u   ng=2   ; 40 um2, long L for output resistance
+XM4   EAO   MIR   VIN   VIN  sg13_hv_pmos  w=10u  l=4u   ng=2
+
+* fixed tail
+XM5   TAIL  NBIAS VSS   VSS  sg13_hv_nmos  w=12u  l=4u   ng=3   ; three IBIAS units: 6 uA sets slew into Cc at light load
+
+* load-tracking tail
+XM6   TAIL  NSENSE VSS  VSS  sg13_hv_nmos  w=8u   l=2u   ng=2   ; equal to the sense diode: one sense current added to the tail
+
+.ends ldo_error_amp

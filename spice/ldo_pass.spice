@@ -1,0 +1,10 @@
+* ==============================================================================
+* ldo_pass.spice           common-source PMOS pass device
+* ==============================================================================
+
+.subckt ldo_pass VIN PG VOUT
+
+* pass device
+XM1   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=2800u l=0.5u ng=280 ; 10 mA at VSG 1.1 V, ss and -40 C
+
+.ends ldo_pass
