@@ -5,7 +5,7 @@
 .subckt ldo_compensation EAO VOUT VSS
 
 * nulling resistor
-XR1   EAO   CZ    VSS   rppd  w=1u  l=40u  b=0                    ; about 10 kOhm: zero near the 50 uA output pole
+XR1   EAO   CZ    VSS   rppd  w=2u  l=11.5u b=0                   ; 1.5 kOhm: lead at light load, no shelf at 10 mA
 
 * Miller capacitor
 XC1   CZ    VOUT  cap_cmim  w=80u  l=80u                          ; 9.6 pF, top plate on the Rz side
