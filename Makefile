@@ -1,0 +1,30 @@
+# ==============================================================================
+# Makefile                 kusadaptldo simulation and checks
+# ==============================================================================
+
+CONFIG ?= signoff/kusadaptldo.toml
+BENCH  ?= function
+CORNER ?= tt
+
+.PHONY: all sim check test signoff clean
+
+# whole circuit at the typical corner
+all:
+	tclsh tcl/typical.tcl $(CONFIG)
+
+# one bench at one corner
+sim:
+	tclsh tcl/sim.tcl $(CONFIG) $(BENCH) $(CORNER)
+
+# measurement tests, then every configuration's sign-off
+check:
+	tclsh tcl/check.tcl
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
