@@ -1,0 +1,45 @@
+* ==============================================================================
+* startup.sp               10 us supply ramp into a resistive load
+* ==============================================================================
+
+.include ../spice/kusadaptldo.spice
+
+.param iload = 50u
+
+* supply ramp
+VIN    vin   0     pwl(0 0 10u {vdd})
+
+* reference through the reference's own resistance
+VREFS  vrefs 0     1.1
+RREF   vrefs vref  20k
+
+* bias from a PMOS mirror on VIN
+XMB1   pb    pb    vin   vin   sg13_hv_pmos  w=4u  l=4u  ng=1
+XMB2   ibias pb    vin   vin   sg13_hv_pmos  w=4u  l=4u  ng=1
+IREF   pb    0     2u
+
+* load
+RLOAD  vout  0     {1.2 / iload}
+CLOAD  vout  0     200p
+
+XDUT   vin   0     vref  ibias vout  kusadaptldo
+
+* ------------------------------------------------------------------------------
+* transient and figures
+* ------------------------------------------------------------------------------
+
+.control
+tran 10n 40u 0 20n
+
+meas tran peak_v max v(vout)
+
+* The last sample outside 1.2 V +-3 % marks the final entry. A VOUT that
+* never enters, or leaves again, reads as the whole 40 us run.
+let outside   = abs(v(vout) - 1.2) gt 0.036
+let settle_us = vecmax(outside * time) * 1e6
+
+print peak_v
+print settle_us
+.endc
+
+.end
