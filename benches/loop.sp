@@ -1,0 +1,91 @@
+* ==============================================================================
+* loop.sp                  loop gain at VFB and PG, double injection
+* ==============================================================================
+
+.include ../spice/kusadaptldo.spice
+
+.param iload=1m cload=200p
+
+* ------------------------------------------------------------------------------
+* top level with both breaks opened
+* ------------------------------------------------------------------------------
+* The top has no pin on VFB or PG, so this copy brings each side of both nets
+* out to the bench. Blocks and wire loads must stay those of kusadaptldo.spice.
+
+.subckt kusadaptldo_loop VIN VSS VREF IBIAS VOUT VFBDIV VFBAMP PGBUF PGGATE
+
+XCORE  VIN    VSS     VREF  VFBAMP  IBIAS  PGBUF  VOUT  ldo_core
+XPASS  VIN    PGGATE  VOUT                              ldo_pass
+XDIV   VOUT   VFBDIV  VSS                               ldo_divider
+
+* wire load
+XC1    VOUT   VSS     cparasitic  c=500f
+XC2    PGGATE VSS     cparasitic  c=200f
+
+.ends kusadaptldo_loop
+
+* ------------------------------------------------------------------------------
+* bench
+* ------------------------------------------------------------------------------
+
+* supply
+VIN    vin    0       {vdd}
+
+* reference through the reference's own resistance
+VREFS  vrefs  0       1.1
+RREF   vrefs  vref    20k
+
+* bias from a PMOS mirror on VIN
+XMB1   pb     pb      vin   vin   sg13_hv_pmos  w=4u  l=4u  ng=1
+XMB2   ibias  pb      vin   vin   sg13_hv_pmos  w=4u  l=4u  ng=1
+IREF   pb     0       2u
+
+* load
+* The 1 fF floor keeps the capacitor legal when the row sets cload=0.
+ILOAD  vout   0       {iload}
+CLOAD  vout   0       {cload+1f}
+
+* injection, main loop
+VINJFB vfbamp vfbdiv  dc 0  ac 0
+IINJFB 0      vfbamp  dc 0  ac 0
+
+* injection, Miller loop
+VINJPG pggate pgbuf   dc 0  ac 0
+IINJPG 0      pggate  dc 0  ac 0
+
+XDUT   vin    0       vref  ibias vout  vfbdiv vfbamp pgbuf pggate  kusadaptldo_loop
+
+* ------------------------------------------------------------------------------
+* four AC runs
+* ------------------------------------------------------------------------------
+* Each run goes to its own ASCII raw file; tcl/loop_post.tcl combines them.
+
+.control
+set filetype=ascii
+
+op
+let vout_op = v(vout)
+let pg_op   = v(pggate)
+echo "operating point: VOUT $&vout_op V, PG $&pg_op V"
+
+alter @vinjfb[acmag]=1
+ac dec 40 10m 10g
+write loop_vfb_v.raw v(vfbamp) i(vinjfb)
+
+alter @vinjfb[acmag]=0
+alter @iinjfb[acmag]=1
+ac dec 40 10m 10g
+write loop_vfb_i.raw v(vfbamp) i(vinjfb)
+
+alter @iinjfb[acmag]=0
+alter @vinjpg[acmag]=1
+ac dec 40 10m 10g
+write loop_pg_v.raw v(pggate) i(vinjpg)
+
+alter @vinjpg[acmag]=0
+alter @iinjpg[acmag]=1
+ac dec 40 10m 10g
+write loop_pg_i.raw v(pggate) i(vinjpg)
+.endc
+
+.end
