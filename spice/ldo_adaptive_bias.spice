@@ -12,7 +12,8 @@ XR1   IBIAS NBIAS VSS   rppd  w=1u  l=20u  b=0                    ; keeps pin pi
 XM2   PBIAS NBIAS VSS   VSS  sg13_hv_nmos  w=4u   l=4u   ng=1   ; Imin reference, 2 uA
 
 * sense
-XM3   NSENSE PG   VIN   VIN  sg13_hv_pmos  w=2.8u l=0.5u ng=1   ; pass width / 1000
+XM3   SENSE PG    VIN   VIN  sg13_hv_pmos  w=2.8u l=0.5u ng=1   ; pass width / 1000
+XM7   NSENSE NBIAS SENSE VIN sg13_hv_pmos  w=4u   l=2u   ng=1   ; gate near 0.7 V: caps the sense current while VIN is below 2 V
 XM4   NSENSE NSENSE VSS VSS  sg13_hv_nmos  w=8u   l=2u   ng=2   ; up to 10 uA at moderate inversion
 
 * sense into the pull-up reference
