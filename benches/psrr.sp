@@ -20,7 +20,9 @@ IREF   pb     0       2u
 
 * load
 * The 1 fF floor keeps the capacitor legal at cload=0.
-ILOAD  vout   0       {iload}
+* The sink loses compliance below about 0.1 V, so the operating-point search
+* can't park VOUT below ground with the pass device off.
+BLOAD  vout   0       I={iload}*tanh(v(vout)/0.1)
 CLOAD  vout   0       {cload+1f}
 
 XDUT   vin    0       vref  ibias vout  kusadaptldo

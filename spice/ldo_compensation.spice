@@ -5,7 +5,7 @@
 .subckt ldo_compensation EAO VOUT VSS
 
 * nulling resistor
-XR1   EAO   CZ    VSS   rppd  w=2u  l=11.5u b=0                   ; 1.5 kOhm: lead at light load, no shelf at 10 mA
+XR1   EAO   CZ    VSS   rppd  w=8u  l=7.5u  b=0                   ; 250 Ohm: Rz·C(EAO) stays far above the inner loop's crossing
 
 * Miller capacitor
 XC1   CZ    VOUT  cap_cmim  w=80u  l=80u                          ; 9.6 pF, top plate on the Rz side
