@@ -6,7 +6,7 @@ CONFIG ?= signoff/kusadaptldo.toml
 BENCH  ?= function
 CORNER ?= tt
 
-.PHONY: all sim check test signoff clean
+.PHONY: all sim check test signoff review clean
 
 # whole circuit at the typical corner
 all:
@@ -25,6 +25,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# design-review runs, written to runs/review.txt
+review:
+	tclsh tcl/review.tcl
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ ISNS   vin   nsense      {isense}
 
 * The PBIAS diode carries the minimum leg and XM5's two sense currents.
 XMP    pbias pbias vin   vin   sg13_hv_pmos  w=4u  l=2u  ng=1
-IPB    pbias 0           {2u + 2 * isense}
+IPB    pbias 0           {1u + 2 * isense}
 
 * ------------------------------------------------------------------------------
 * amplifier and its load
