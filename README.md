@@ -1,0 +1,102 @@
+# kusadaptldo
+
+kusadaptldo is a capacitor-less low-dropout regulator hard macro on IHP SG13G2. It supplies 1.2 V at 50 uA to 10 mA to the sg13_lv readout domain of a sensor chip, from a 2.5 V to 3.6 V supply, over -40 C to 125 C, with 0 pF to 200 pF on its output and no external capacitor. Every device is an sg13_hv transistor or a kit passive.
+
+The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 11 uA. A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A 1 pF feedforward from VIN into the amplifier output lets the pass gate follow a rising supply, so VOUT does not overshoot at power-up.
+
+## 1. Block diagram
+
+The signal path is shown below.
+
+```
+ VIN ──┬──────────────┬───────────────────┬────────────────┬──────────────┐
+       │          ramp feedforward     pull-up          sense 1:1000     pass PMOS
+       │          (1 pF, gain 10)      (PBIAS)          (gate PG)        (gate PG, 2 mm)
+ VFB ──┤+\  EAO       │           ┌───────────┐  PG        │                │
+ VREF ─┤- >───────────┴──────────▶│ PMOS SF   │────────────┴────────────────┤
+       │ EA                       └───────────┘                             │
+       │   ▲ tail = 2 uA + 3.5 Isense      pull-up = 3 x (1 uA + 2 Isense)  │
+ IBIAS ─▶ adaptive bias (NBIAS, NSENSE, PBIAS)                        VOUT ─┼─ 0 to 200 pF
+           EAO ── Rz 250 Ohm (rppd) ── Cc 9.6 pF (cap_cmim) ── VOUT         │
+           VOUT ── 1 unit ── VFB ── 11 units ── VSS   (rhigh, 50 kOhm each) ┘
+```
+
+## 2. Ports
+
+The macro has five ports.
+
+| Port  | Direction | Range                 | Notes                                                   |
+|-------|-----------|-----------------------|---------------------------------------------------------|
+| VIN   | supply    | 2.5 V to 3.6 V        | bulk of every PMOS but the follower, whose well is PG   |
+| VSS   | ground    | 0 V                   | substrate                                               |
+| VOUT  | output    | 1.2 V, 50 uA to 10 mA | 0 pF to 200 pF on chip                                  |
+| VREF  | input     | 1.1 V                 | from the reference through 20 kOhm, gate load only      |
+| IBIAS | input     | 2 uA into the pin     | drawn by an NMOS diode, from the chip's PMOS bias mirror |
+
+## 3. Blocks
+
+Each block is one hand-written SPICE subcircuit in spice/, with the reason for each size beside the device. The first four blocks form the core, which will be drawn. The pass device and the divider stay schematic with estimated wire loads.
+
+| Block           | File                          | Contents                                                                     |
+|-----------------|-------------------------------|------------------------------------------------------------------------------|
+| error amplifier | spice/ldo_error_amp.spice     | NMOS pair, PMOS mirror, fixed and load-tracking tails, supply-ramp feedforward |
+| buffer          | spice/ldo_buffer.spice        | PMOS source follower in its own well at PG, PMOS pull-up                     |
+| adaptive bias   | spice/ldo_adaptive_bias.spice | IBIAS diode, minimum leg, cascoded sense PMOS, mirrors into NSENSE and PBIAS |
+| compensation    | spice/ldo_compensation.spice  | rppd Rz in series with cap_cmim Cc, top plate on the Rz side                 |
+| pass device     | spice/ldo_pass.spice          | one 2000 um sg13_hv_pmos, 200 fingers                                        |
+| divider         | spice/ldo_divider.spice       | 12 rhigh units, 1 um wide, one above VFB and eleven below                    |
+| core            | spice/ldo_core.spice          | the four core blocks                                                         |
+| top             | spice/kusadaptldo.spice       | core, pass device and divider                                                |
+
+## 4. Results
+
+The table below gives the worst figure of each row of the specification over the three corners (tt at 3.3 V and 27 C, ss_cold at 2.5 V and -40 C with wcs passives, ff_hot at 3.6 V and 125 C with bcs passives) and the conditions that each row names. Every figure comes from `signoff run signoff/kusadaptldo.toml` on this revision (its table is build/signoff/kusadaptldo/spec/table.md), on the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model yet.
+
+| Row              | Limit              | Worst figure | Where                              |
+|------------------|--------------------|--------------|------------------------------------|
+| function_typical | at most 3 %        | 0.13 %       | tt                                 |
+| function_corners | at most 3 %        | 0.23 %       | ss_cold                            |
+| vout_low         | at least 1.164 V   | 1.1916 V     | ss_cold, 2.5 V, 30 mismatch samples |
+| vout_high        | at most 1.236 V    | 1.2033 V     | ff_hot, 3.6 V, 30 mismatch samples |
+| load_regulation  | at most 20 mV      | 2.4 mV       | ss_cold, 2.5 V                     |
+| phase_margin     | at least 45 deg    | 54.6 deg     | ss_cold, 50 uA, 0 pF, PG break     |
+| undershoot       | at most 150 mV     | 36 mV        | ff_hot                             |
+| settling         | at most 5 us       | 1.57 us      | ff_hot                             |
+| psrr_10k         | at least 40 dB     | 44.0 dB      | ss_cold                            |
+| startup_time     | at most 20 us      | 12.9 us      | ss_cold, 50 uA                     |
+| startup_peak     | at most 1.32 V     | 1.1998 V     | ff_hot, 10 mA                      |
+| quiescent        | at most 50 uA      | 10.7 uA      | tt                                 |
+| psrr_1meg (stretch) | at least 20 dB  | 4.9 dB, unmet | ss_cold                           |
+| vout_2v3 (stretch)  | 1.164 V to 1.236 V | 1.1965 V  | ss_cold, 2.3 V                     |
+| model_undershoot | at most 20 %       | not measured | the model is not built yet         |
+
+The 1 MHz supply rejection is set by |1 + T| near the loop's crossing and is printed unmet, as the plan expected. The rows and parts that are not built yet stand in signoff/pending, which `make check` prints.
+
+## 5. Usage
+
+The tools below must be on the path: ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcllib, GNU make, and `signoff`, the project's sign-off command. The IHP SG13G2 kit must be under PDK_ROOT.
+
+```
+make                                    # every bench of the whole circuit at tt
+make sim BENCH=loop CORNER=ss_cold      # one bench at one corner
+make check                              # measurement tests, then signoff run on each configuration
+make review                             # design-review runs, written to runs/review.txt
+```
+
+`make check` is the test command that CI runs. It runs the tcltest cases of the loop-gain measurement, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off.
+
+## 6. Checks not written here
+
+The specification asks for a script of the project's own that measures two of the kit's rules, the substrate-tie distance of LU.b and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). That script is not written. signoff's DRC runs the kit's KLayout decks, which hold both rules, and the project writes no second copy of a check that signoff makes. The item stands in signoff/pending.
+
+## 7. Repository
+
+| Folder      | Contents                                                               |
+|-------------|------------------------------------------------------------------------|
+| spice/      | the blocks, the core and the top level                                 |
+| benches/    | one ngspice deck per bench, and one per block with its next stage as load |
+| tcl/        | the loop-gain measurement and the scripts behind the make targets      |
+| tests/      | tcltest cases, with inputs written here in tests/cases/               |
+| signoff/    | the configuration, the locked limits and the pending list              |
+| doc/        | the design review table and the design notes                           |
+| runs/       | recorded results of runs outside CI                                    |
