@@ -22,7 +22,7 @@ The table below lists the findings that needed a run or test in the project.
      - Fix
      - Covered by
    * - R1
-     - 10 us supply ramp to 3.3 V at 50 uA and 10 mA. Once the loop closes, EAO must rise with VIN at 0.33 V/us, so about Cc x 0.33 V/us must be pushed into Cc. A weak-inversion pair with a 400 kHz bandwidth cannot do it, and VOUT overshoots well past 1.32 V.
+     - 10 us supply ramp to 3.3 V at 50 uA and 10 mA. Once the loop closes, EAO must rise with VIN at 0.33 V/us, so about Cc x 0.33 V/us must be pushed into Cc. A weak-inversion pair with a 400 kHz bandwidth cannot do it (Itail/Cc is 0.2 V/us at 50 uA in amp_block), and VOUT overshoots well past 1.32 V.
      - serious
      - A 1 pF MIM capacitor from VIN feeds a mirror chain with a gain of ten into EAO, so a rising VIN supplies about Cc x dVIN/dt. The path carries no current at DC. The sense current is cascoded from NBIAS, so the load-tracking tail cannot starve the amplifier while VIN is below 2 V. Worst peak 1.1998 V, worst time 12.9 us.
      - startup_time and startup_peak rows, every corner, both loads. Review run R1 at tt: 1.1985 V and 11.3 us at 50 uA, 1.1985 V and 6.4 us at 10 mA.
@@ -88,7 +88,7 @@ The table below lists the minor findings.
      - psrr_1meg stretch row.
    * - M10
      - The CI run count left out the faults and the analog configuration.
-     - The whole run of the models configuration takes about 20 s on 8 cores, with 219 simulations.
+     - The whole run of the models configuration takes about 20 s on 8 cores, with about 220 simulations.
      - CI time.
 
 4. Second review of the plan
@@ -107,4 +107,4 @@ The table below lists the cases raised from the plan after the first review.
    * - S1
      - Linearising the input pair to slew Cc at start-up caps the amplifier's gm, so the 5 mA bandwidth and the 10 kHz rejection are lost, and a pair with a gm/ID of 11 still leaves about 130 mV of error at start-up.
      - The pair stays in weak inversion, unlinearised. A comparator slew boost was tried and oscillated during the ramp (design notes, section 3). The supply-ramp feedforward of R1 supplies Cc x dVIN/dt before VOUT reaches regulation and carries no current at DC.
-     - startup_peak and psrr_10k rows, every corner.
+     - startup_peak and psrr_10k rows, every corner, and two rows of the project's own on the ramp_feed bench: at least 2.5 uA into EAO during a 0.33 V/us ramp (worst 3.05 uA at ss_cold, which with the 2 uA tail covers Cc x 0.33 V/us at the wcs capacitor corner) and at most 20 nA left 50 us after it (worst 10.2 nA).

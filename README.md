@@ -70,6 +70,13 @@ The table below gives the worst figure of each row of the specification over the
 | vout_2v3 (stretch)  | 1.164 V to 1.236 V | 1.1965 V  | ss_cold, 2.3 V                     |
 | model_undershoot | at most 20 %       | not measured | the model is not built yet         |
 
+Two rows of the project's own guard the supply-ramp feedforward, from the same run. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us.
+
+| Own row          | Limit              | Worst figure | Where                              |
+|------------------|--------------------|--------------|------------------------------------|
+| ramp_feedforward | at least 2.5 uA    | 3.05 uA      | ss_cold                            |
+| feedforward_off  | at most 20 nA      | 10.2 nA      | ff_hot, 50 us after the ramp       |
+
 The 1 MHz supply rejection is set by |1 + T| near the loop's crossing and is printed unmet, as the plan expected. The rows and parts that are not built yet stand in signoff/pending, which `make check` prints.
 
 ## 5. Usage

@@ -31,3 +31,7 @@ The PG break of the loop bench gave 36.6 deg at 10 mA and 40.1 deg at 5 mA with 
 ## 7. Junction areas
 
 The kit computes source and drain areas and perimeters when the netlist passes none. This was checked on the top level at tt by printing the device parameters: the pass device gets AS = 383 um² and AD = 380 um², and the amplifier's input device AS = 5.3 um², so no zero is passed down to the models.
+
+## 8. Stronger feedforward slowed start-up
+
+Raising the feedforward gain from 10 to 12, so that it alone would cover Cc x 0.33 V/us at the wcs capacitor corner, lengthened start-up at ss_cold and 50 uA from 12.9 us to 16.0 us (startup bench). Before the loop closes the feedforward pushes EAO up against the amplifier's 2 uA tail, which holds the pass device near its threshold during the ramp, and VOUT then climbs at only Itail/Cc, about 0.19 V/us, once the ramp ends. The gain stays at 10. The feedforward then supplies 3.05 uA at ss_cold, and the tail supplies the rest, which the ramp_feedforward row checks.
