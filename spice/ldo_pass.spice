@@ -5,6 +5,6 @@
 .subckt ldo_pass VIN PG VOUT
 
 * pass device
-XM1   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=2000u l=0.5u ng=200 ; 10 mA at VSG 1.2 V, ss and -40 C
+XM1   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=2000u l=0.5u ng=200 ; 10 mA at VSG 1.1 V at ss and -40 C, gate capacitance kept low
 
 .ends ldo_pass
