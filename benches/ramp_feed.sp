@@ -6,6 +6,8 @@
 .include ../spice/ldo_adaptive_bias.spice
 
 * supply ramp at the start-up rate, 0.33 V/us
+* The ramp ends at 3.3 V at every corner, as the start-up rows do, so the
+* corner's own supply only feeds the bias mirror.
 VIN    vin   0     dc 3.3 pwl(0 2.2  2u 2.2  5.333u 3.3)
 
 * reference through the reference's own resistance, and VFB at balance

@@ -5,7 +5,7 @@ kusadaptldo design review
 1. Scope
 ========
 
-The plan was reviewed against the specification before design work began, and a second set of cases was raised later from the plan alone. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that now covers it. Figures name their run. "loop", "startup" and the other bench names refer to the decks in benches/, run through ``signoff sim`` or ``signoff run`` on the schematic with estimated wire loads. Runs marked "review" are recorded in runs/review.txt by ``make review``.
+The plan was reviewed against the specification before design work began, and a second set of cases was raised later from the plan alone. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that now covers it. Figures name their run. "loop", "startup" and the other bench names refer to the decks in benches/, run through ``signoff sim`` or ``signoff run`` on the schematic with estimated wire loads. Runs marked "review" are recorded in runs/review.txt by ``make review``. Block figures (amp_block, bias_block) come from ``signoff sim`` of those benches at the three corners on the same revision.
 
 2. Serious findings
 ===================
@@ -68,7 +68,7 @@ The table below lists the minor findings.
      - startup_peak row.
    * - M5
      - An ideal IBIAS source delivers current at VIN = 0.
-     - Every bench draws IBIAS from a PMOS mirror on the supply. The minimum bias reaches 90 % of its final value at 0.97 V to 1.14 V of supply (bias_block).
+     - Every bench draws IBIAS from a PMOS mirror on the supply. The minimum bias reaches 90 % of its final value at 0.93 V to 1.09 V of supply (bias_block at the three corners).
      - startup rows.
    * - M6
      - The headroom chain used a typical-cold threshold.

@@ -6,6 +6,9 @@
 .include ldo_pass.spice
 .include ldo_divider.spice
 
+* benches/loop.sp holds a copy of this level with VFB and PG cut open for
+* the loop breaks, so any change here must be made there too.
+
 .subckt kusadaptldo VIN VSS VREF IBIAS VOUT
 
 XCORE  VIN  VSS  VREF  VFB  IBIAS  PG  VOUT  ldo_core

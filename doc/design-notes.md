@@ -6,7 +6,7 @@ Each design failure met on the way is kept here with its cause and its fix. Sect
 
 The first cut had a 6 uA fixed tail and a 9.6 pF Miller capacitor. On a 10 us ramp to 3.3 V at ff_hot with a 24 kOhm load and 200 pF, VOUT followed VIN out of dropout and then overshot to 1.41 V. Once the loop closes, EAO must rise with VIN at 0.33 V/us, so the amplifier must push about 3.3 uA through Cc. After dropout EAO starts from its floor, and the pair needed most of its tail to catch up, so PG lagged and the pass device stayed over-driven for about a microsecond.
 
-The fix is a supply-ramp feedforward in the amplifier. A 1 pF MIM capacitor from VIN drives an NMOS diode, and two mirrors with a gain of ten source its current into EAO. A rising VIN therefore delivers about Cc x dVIN/dt into EAO, which is what EAO needs to follow VIN. The path carries no current at DC, so it adds no offset and no small-signal term. Before the loop closes it also holds PG up, so VOUT rises at about 0.2 V/us at light load and enters the 3 % window 11 us to 13 us after the ramp starts, well inside the 20 us limit.
+The fix is a supply-ramp feedforward in the amplifier. A 1 pF MIM capacitor from VIN drives an NMOS diode, and two mirrors with a gain of ten source its current into EAO. A rising VIN therefore delivers about Cc x dVIN/dt into EAO, which is what EAO needs to follow VIN. The path carries no current at DC, so it adds no offset and no small-signal term. Before the loop closes it also holds PG up, so VOUT rises at about 0.2 V/us at light load. The startup bench puts VOUT inside the 3 % window 5.5 us to 12.9 us after the ramp starts, well inside the 20 us limit.
 
 ## 2. Gain shelf at 10 mA with a 10 kOhm nulling resistor
 
