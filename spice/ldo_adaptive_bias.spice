@@ -29,10 +29,4 @@ XM6   PBIAS PBIAS VIN   VIN  sg13_hv_pmos  w=4u   l=2u   ng=1   ; buffer pull-up
 XR2   NSENSE NHOLD VSS  rhigh  w=0.5u  l=370u  b=0                ; 1 MOhm with the 1.6 pF gate of XM8
 XM8   VOUT  NHOLD VSS   VSS  sg13_hv_nmos  w=320u l=2u   ng=80  ; 20 x XM4: 200 uA at 10 mA, 1 uA at 50 uA
 
-* wire load
-XC1   NBIAS  VSS  cparasitic  c=40f                               ; bias line to the amplifier, feedforward and boost
-XC2   NSENSE VSS  cparasitic  c=30f                               ; sense line to the amplifier tail and the bleed resistor
-XC3   PBIAS  VSS  cparasitic  c=20f                               ; pull-up reference to the buffer
-XC4   SENSE  VSS  cparasitic  c=5f                                ; sense drain to its cascode
-
 .ends ldo_adaptive_bias

@@ -10,7 +10,4 @@ XM1   VSS   EAO   PG    PG   sg13_hv_pmos  w=200u l=0.45u ng=20  ; W/L near 450 
 * pull-up
 XM2   PG    PBIAS VIN   VIN  sg13_hv_pmos  w=12u  l=2u   ng=3   ; three PBIAS diode units
 
-* wire load
-XC1   PG    VSS   cparasitic  c=150f                              ; gate line to the pass array
-
 .ends ldo_buffer

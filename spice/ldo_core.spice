@@ -18,7 +18,4 @@ XCOMP  EAO  VOUT VSS                             ldo_compensation
 XFEED  VIN  VSS  NBIAS EAO  PG                   ldo_supply_feedforward
 XBST   VIN  VSS  VREF  VFB  NBIAS  VOUT  TAIL  PG  ldo_transient_boost
 
-* wire load
-XC1    EAO  VSS  cparasitic  c=50f                                ; amplifier output to follower gate
-
 .ends ldo_core

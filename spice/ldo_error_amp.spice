@@ -20,8 +20,4 @@ XM5   TAIL  NBIAS VSS   VSS  sg13_hv_nmos  w=4u   l=4u   ng=1   ; one IBIAS unit
 * load-tracking tail
 XM6   TAIL  NSENSE VSS  VSS  sg13_hv_nmos  w=56u  l=2u   ng=14  ; 3.5 sense currents: 1.6 MHz UGF at 5 mA
 
-* wire load
-XC1   MIR   VSS   cparasitic  c=10f                               ; mirror gate line
-XC2   TAIL  VSS   cparasitic  c=15f                               ; common source of the pair to both tails
-
 .ends ldo_error_amp

@@ -5,7 +5,10 @@
 .subckt ldo_supply_feedforward VIN VSS NBIAS EAO PG
 
 * sense capacitor
-XC1   SENSE   VSS     cap_cmim  w=58u  l=58u                      ; 5 pF: with the gain of 2, Cc plus the EAO load
+XC1   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u                ; 5 pF in four units: with the gain of 2, Cc plus the EAO load
+XC3   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u
+XC4   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u
+XC5   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u
 
 * rise sensor
 XM1   SENSE   SENSE   VIN     VIN  sg13_hv_pmos  w=50u  l=1u   ng=5   ; 1 uA standing, 5 uA at 1 V/us, wide so the lag stays small
@@ -30,13 +33,5 @@ XM9   PG      SENSE   VIN     VIN  sg13_hv_pmos  w=25u  l=1u   ng=5   ; gain 0.5
 * 3 uA pull-up at 50 uA, turn the follower off and leave PG undriven.
 XM10  EAO     FALL    CASCODE VSS  sg13_hv_nmos  w=80u  l=1u   ng=8   ; holds XM11 at the diode's VDS while EAO follows VIN
 XM11  CASCODE SINK    VSS     VSS  sg13_hv_nmos  w=80u  l=2u   ng=8   ; gain 2
-
-* wire load
-XC3   SENSE   VSS     cparasitic  c=30f                           ; sense node across the MIM to the mirror gates
-XC4   REPLICA VSS     cparasitic  c=10f                           ; replica to the fall sensor gate
-XC5   FALL    VSS     cparasitic  c=10f                           ; cascode gate line
-XC6   SINK    VSS     cparasitic  c=10f                           ; mirror gate line
-XC7   EAO     VSS     cparasitic  c=20f                           ; mirror drains to the amplifier output
-XC8   PG      VSS     cparasitic  c=10f                           ; copy drain to the pass-gate line
 
 .ends ldo_supply_feedforward

@@ -37,16 +37,8 @@ XM15  PG    XU    VSS   VSS  sg13_hv_nmos  w=7u   l=0.5u ng=1   ; 7 x: about 20 
 XM16  VIN   NBIAS VOUT  VSS  sg13_hv_nmos  w=40u  l=1u   ng=4   ; W/L 40 against the diode's 1: about 80 uA at ground, off at 1.2 V
 
 * capacitors
-XC1   DB    VOUT  cap_cmim  w=37u  l=37u                          ; 2 pF: a fast VOUT fall pulls DB down and starts the under detector early
+XC1   DB    VOUT  cap_cmim  w=26.1u  l=26.1u                      ; 2 pF in two units: a fast VOUT fall pulls DB down and starts the under detector early
+XC3   DB    VOUT  cap_cmim  w=26.1u  l=26.1u
 XC2   PG    VOUT  cap_cmim  w=26u  l=26u                          ; 1 pF across the pass device damps the gate-sink loop at 200 pF
-
-* wire load
-XC3   DA    VSS   cparasitic  c=10f                               ; replica drain to the diode and copy
-XC4   DB    VSS   cparasitic  c=10f
-XC5   RT    VSS   cparasitic  c=10f                               ; replica source node
-XC6   XO    VSS   cparasitic  c=20f                               ; clamp gate line along its 60 fingers
-XC7   XU    VSS   cparasitic  c=5f                                ; detector to the gate-sink device
-XC8   TAIL  VSS   cparasitic  c=10f                               ; boost drains to the amplifier tail
-XC9   VOUT  VSS   cparasitic  c=30f                               ; bottom plates of XC1 and XC2 over substrate
 
 .ends ldo_transient_boost
