@@ -5,8 +5,10 @@
 CONFIG ?= signoff/kusadaptldo.toml
 BENCH  ?= function
 CORNER ?= tt
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim check test signoff review crossings mismatch clean
+.PHONY: all sim check test signoff layout picture review crossings mismatch clean
 
 # whole circuit at the typical corner
 all:
@@ -16,14 +18,24 @@ all:
 sim:
 	tclsh tcl/sim.tcl $(CONFIG) $(BENCH) $(CORNER)
 
+# drawn core, written to build/gds/ldo_core.gds
+layout:
+	mkdir -p build/gds
+	$(MAGIC) layout/ldo_core.tcl </dev/null
+	$(PYTHON) layout/resistor_layers.py build/gds/ldo_core.gds
+
+# layout picture for the documents
+picture: layout
+	$(PYTHON) layout/picture.py build/gds/ldo_core.gds doc/ldo_core_layout.png
+
 # measurement tests, then every configuration's sign-off
-check:
+check: layout
 	tclsh tcl/check.tcl
 
 test:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # design-review runs, written to runs/review.txt

@@ -13,6 +13,9 @@ layout.read(sys.argv[1])
 polyres = layout.layer(128, 0)
 extblock = layout.layer(111, 0)
 nsd = layout.layer(7, 0)
+gatpoly = layout.layer(5, 0)
+grow = int(round(0.18 / layout.dbu))
+close = int(round(0.155 / layout.dbu))
 
 for cell in layout.each_cell():
     if not cell.name.startswith(("rppd", "rhigh")):
@@ -20,8 +23,14 @@ for cell in layout.each_cell():
     body = db.Region(cell.shapes(polyres))
     if body.is_empty():
         sys.exit(f"resistor cell {cell.name} has no PolyRes")
-    cell.shapes(extblock).insert(body)
     if cell.name.startswith("rhigh"):
+        # rhigh needs nSD identical to its pSD, which Magic draws 0.18 um
+        # around the body and its poly heads. EXTBlock takes the same shape,
+        # closed over the gaps between serpentine legs to meet its notch rule.
+        heads = db.Region(cell.shapes(gatpoly))
+        body = (body + heads).merged().sized(grow)
         cell.shapes(nsd).insert(body)
+        body = body.sized(close).sized(-close)
+    cell.shapes(extblock).insert(body)
 
 layout.write(sys.argv[1])
