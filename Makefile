@@ -39,15 +39,15 @@ signoff: layout
 	signoff run $(CONFIG)
 
 # design-review runs, written to runs/review.txt
-review:
+review: layout
 	tclsh tcl/review.tcl
 
 # block benches, supply and load steps at the corner crossings, written to runs/crossings.txt
-crossings:
+crossings: layout
 	tclsh tcl/crossings.tcl
 
 # mismatch samples at each row's worst case, written to runs/mismatch.txt
-mismatch:
+mismatch: layout
 	tclsh tcl/mismatch.tcl
 
 clean:

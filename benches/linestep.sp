@@ -31,7 +31,10 @@ XDUT   vin   0     vref  ibias vout  kusadaptldo
 * ------------------------------------------------------------------------------
 
 .control
-optran 1 1 1 0 10u 0
+* At 10 mA and 2.5 V, near dropout at ss_cold with bcs passives, gmin and
+* source stepping find no operating point; ngspice's transient fallback then
+* holds the sources for 10 us. vout_pre shows whether it settled.
+optran 1 1 1 100n 10u 0
 
 tran 10n 60u 0 10n
 

@@ -26,6 +26,22 @@ CLOAD  vout  0     200p
 XDUT   vin   0     vref  ibias vout  kusadaptldo
 
 * ------------------------------------------------------------------------------
+* replicas of the boost's output devices
+* ------------------------------------------------------------------------------
+* The extracted core has no device names, so each output device of the boost
+* is read through a replica of its size on its gate net. A gate draws no DC
+* current, so the replicas leave the operating point alone. Their drains sit
+* near the nodes that the real devices drive, in saturation either way.
+
+VRCL   rcl   0     1.2
+VRTL   rtl   0     0.5
+VRPG   rpg   0     1.5
+XRCL   rcl   xdut.xcore.xbst_xo 0 0 sg13_hv_nmos  w=600u l=0.5u ng=60   ; clamp, XM10
+XRT1   rtl   xdut.xcore.xbst_xo 0 0 sg13_hv_nmos  w=24u  l=0.5u ng=4    ; tail boost over, XM9
+XRT2   rtl   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=6u   l=0.5u ng=1    ; tail boost under, XM14
+XRPG   rpg   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=5u   l=0.5u ng=1    ; pass-gate sink, XM15
+
+* ------------------------------------------------------------------------------
 * operating point and figures
 * ------------------------------------------------------------------------------
 * The loop holds VFB a few millivolts off VREF, and mismatch moves both the
@@ -34,12 +50,11 @@ XDUT   vin   0     vref  ibias vout  kusadaptldo
 * draws from VIN.
 
 .control
-save all @n.xdut.xcore.xbst.xm9.nsg13_hv_nmos[ids] @n.xdut.xcore.xbst.xm10.nsg13_hv_nmos[ids] @n.xdut.xcore.xbst.xm14.nsg13_hv_nmos[ids] @n.xdut.xcore.xbst.xm15.nsg13_hv_nmos[ids]
 op
 
-let rest_sink_na  = @n.xdut.xcore.xbst.xm15.nsg13_hv_nmos[ids] * 1e9
-let rest_tail_na  = (@n.xdut.xcore.xbst.xm9.nsg13_hv_nmos[ids] + @n.xdut.xcore.xbst.xm14.nsg13_hv_nmos[ids]) * 1e9
-let rest_clamp_ua = @n.xdut.xcore.xbst.xm10.nsg13_hv_nmos[ids] * 1e6
+let rest_sink_na  = -i(vrpg) * 1e9
+let rest_tail_na  = -i(vrtl) * 1e9
+let rest_clamp_ua = -i(vrcl) * 1e6
 let rest_offset_mv = (v(xdut.vfb) - v(vref)) * 1e3
 let ground_ua     = (-i(vin) - i(vload) - 2e-6) * 1e6
 

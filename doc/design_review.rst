@@ -84,7 +84,7 @@ The table below lists the minor findings.
      - phase_margin and psrr_10k rows.
    * - M9
      - PSRR at 1 MHz reaches only a few dB.
-     - No fix. The stretch row is printed unmet: 4.9 dB at ss_cold on the first circuit, 7.28 dB at ff_hot now (design notes, section 13).
+     - No fix. The stretch row is printed unmet: 4.9 dB at ss_cold on the first circuit, 7.28 dB at ff_hot on the repaired schematic and 7.25 dB with the extracted core (design notes, section 13).
      - psrr_1meg stretch row.
    * - M10
      - The CI run count left out the faults and the analog configuration.
@@ -152,7 +152,7 @@ The first circuit met every row on the schematic but failed between the rows. Th
 6. Review of the repaired circuit
 =================================
 
-The changed netlists (supply feedforward, transient boost, adaptive bias, amplifier and core) were read against the specification and the review above, with no other input, and each case was checked with ngspice runs on the kit's corner models made for the review. The review was made on the revision before the threshold of the transient boost was raised from 1.1 to 1.2 times the copy at rest and before the VOUT floor was added. The table below lists its findings, with the fix and the run that covers each on this revision.
+The changed netlists (supply feedforward, transient boost, adaptive bias, amplifier and core) were read against the specification and the review above, with no other input, and each case was checked with ngspice runs on the kit's corner models made for the review. The review was made on the revision before the threshold of the transient boost was raised from 1.1 to 1.2 times the copy at rest and before the VOUT floor was added. The table below lists its findings, with the fix and the run that covered each on the schematic with estimated wire loads (revision d1545a3), before the core was drawn. Section 7 gives what the extraction moved; the rows named below are judged with the extracted core on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +213,68 @@ The changed netlists (supply feedforward, transient boost, adaptive bias, amplif
      - low
      - Wire loads added on DA, DB, RT and VOUT. The area goes to the drawing of the core.
      - Every row, on this revision.
+
+7. Extraction of the drawn core
+===============================
+
+The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measured with its extraction, capacitance only, and the schematic pass device and divider. The table below lists what the extraction and the wider mismatch runs that came with it showed, with the change made and the run that covers each on this revision. The design notes (sections 15 to 19) give the scratch runs behind each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - The first drawn core's wire capacitance on XU, the under detector's diode node (48 fF), delayed the gate sink and tail boost: the full load step's lowest VOUT fell from 1.072 V (schematic with estimated wire loads) to 1.061 V at ff_hot and 200 pF, and to 1.0494 V in one of 30 mismatch samples, below the 1.05 V limit.
+     - high
+     - Layout: internal trunks end at their last bar, XU and XO take the trunks nearest the devices, the boost's PMOS row moved between the sinks and the replica pair, XU's units first in their rows. XU now carries 24 fF.
+     - fullstep_low row (own): 1.074 V at ff_hot, 0 pF, with E7's change too. runs/mismatch.txt for the samples at the row's worst case.
+   * - E2
+     - VFB's 124 fF of wire against the divider's 46 kOhm put a pole near 24 MHz: the loop's margin fell from 60.9 deg to 56.6 deg at ss_cold, 10 mA, 200 pF.
+     - medium
+     - Layout: the transient boost is mirrored so that its VFB and VREF trunks face the amplifier's, and tracks run only between their outermost trunks. VFB now carries 113 fF.
+     - phase_margin row: 58.4 deg.
+   * - E3
+     - With the rest rows judged over 30 samples at every corner, sample 20 at ss_cold, 50 uA, 3.6 V held VFB 7.36 mV below VREF, and the under detector carried 115.6 nA of gate sink and 129.9 nA of tail boost at rest against 50 nA.
+     - high
+     - Circuit: threshold device XM12 at 3.8 um in place of 4 um (about 1.24 times the copy at rest), gate sink XM15 at 9 um in place of 7 um to win back the load step (then 5 um with E7's change). A third 1 pF unit on DB was tried and removed: it lifted the late bench to 1.428 V.
+     - rest_gate_sink, rest_tail_boost and rest_clamp rows (own), now over 30 samples at each of the three corners: at most 2.0 nA, 8.8 nA and 0.23 uA.
+   * - E4
+     - With the higher threshold, VOUT dips to 1.1636 V where the supply ramp stops at ff_hot, 50 uA, 200 pF, just outside the 3 % window, and start-up reads 10.5 us in place of at most 6.5 us.
+     - low
+     - None at first, as the row's limit is 20 us. With E7's change the case reads 3.76 us again.
+     - startup_time row: 6.5 us at worst (ss_cold, 10 mA).
+   * - E5
+     - The crossings record's generated configuration left out the core's layout entry, so its crossing corners ran on the schematic core while its header named the extracted core.
+     - medium
+     - tcl/crossings.tcl copies the cell tables too; the record was run again.
+     - runs/crossings.txt, run again; signoff sim then named only ldo_pass and ldo_divider as schematic.
+   * - E6
+     - The wide nets' current density is not checked by a tool.
+     - low
+     - None. The widths and the simulated currents are compared with the kit's 2 mA/um for Metal3 to Metal5 in the design notes (section 15); the pass device's current does not flow in the core.
+     - Not run.
+   * - E7
+     - At the ss_hot_low crossing (ss, 125 C, 2.5 V) and 0 pF the full load step reached 1.0574 V, and 1.0501 V in one of 30 mismatch samples: XU's remaining 24 fF still cost about 9 mV there.
+     - high
+     - Circuit: the under detector's copy XM11 and threshold XM12 doubled, so the window is unchanged while a fast fall drives twice the excess into XU; the gate sink XM15 cut to 5 um and the tail boost XM14 to 6 um to hold their currents. The quiescent current rose from 39.3 uA to 42.9 uA (tt).
+     - fullstep_low row; runs/crossings.txt; the 30-sample run at ss_hot_low (design notes, section 18); quiescent row.
+   * - E8
+     - The supply-step bench found no operating point at ss_cold_bcs, 10 mA, near dropout at 2.5 V.
+     - medium
+     - The supply-step deck keeps ngspice's transient fallback for its operating point; its vout_pre shows the settled VOUT.
+     - runs/crossings.txt, linestep at ss_cold_bcs.
+   * - E9
+     - At the ss_cold_bcs crossing and 200 pF, the full load step's release peak reaches 1.3225 V in one of 30 mismatch samples (1.3016 V without mismatch), above the 1.32 V limit of the sg13_lv domain.
+     - high
+     - Open. Doubling the over detector's copy and threshold lowered the peak to 1.2601 V in a scratch run, but lost the loop at 2.3 V and ff_hot in the dc bench and raised the quiescent current to 46.3 uA; it was reverted (design notes, section 20).
+     - ``signoff sim build/crossings/crossings.toml fullstep --corner ss_cold_bcs --at cload=200p --samples 30``: 1.2702 V to 1.3225 V.
+   * - E10
+     - The under detector's window at ss_cold has a thin margin against the amplifier's offset (VFB 1.7 mV below VREF on average, 2.7 mV one sigma, at ss_cold, 50 uA, 3.6 V): on another netlist's mismatch draws, one of 30 samples at ss_cold, 50 uA, 3.6 V had it on at rest with 564 nA of gate sink.
+     - medium
+     - Open. On this revision's draws the rest rows hold at every corner. A wider window costs the load step's floor (design notes, sections 17 and 18).
+     - rest_gate_sink, rest_tail_boost rows.

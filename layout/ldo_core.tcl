@@ -94,7 +94,9 @@ proc tie {net y x} {
     lappend span($net) $y
 }
 
-# draw the trunks from their lowest bar to ytop, with a port label at the top
+# Draw the trunks: a port's from its lowest bar up to ytop, where it meets
+# the core's channel and carries its label; an internal net's only between
+# its lowest and highest bars, so that it carries no more wire than it needs.
 proc draw_trunks {ytop {ports {}}} {
     global trunkx trunkw span
     set pins {}
@@ -102,9 +104,10 @@ proc draw_trunks {ytop {ports {}}} {
         if {![info exists span($net)]} { error "net $net has no connection" }
         set ys [lsort -real $span($net)]
         set y1 [expr {[lindex $ys 0] - 0.4}]
+        set y2 [expr {[lsearch $ports $net] >= 0 ? $ytop : [lindex $ys end] + 0.4}]
         set x $trunkx($net)
         set hw [expr {$trunkw($net) / 2.0}]
-        rect m4 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $ytop
+        rect m4 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
         if {[lsearch $ports $net] >= 0} {
             box values [r2 [expr {$x - $hw}]]um [r2 [expr {$ytop - 1}]]um [r2 [expr {$x + $hw}]]um [r2 $ytop]um
             label $net FreeSans 0.5 0 0 0 c metal4
@@ -536,12 +539,15 @@ proc block_amp_bias {} {
 
 # ---------------------------------------------------------------- transient boost
 # The transistors stand in rows from the bottom: clamp and VOUT floor,
-# pass-gate sink, tail boost, the two excess diodes, bias sinks, replica pair
-# and PMOS loads. The resistors sit right of the short rows and the
+# pass-gate sink, tail boost, the two excess diodes, bias sinks, PMOS loads
+# and replica pair. The resistors sit right of the short rows and the
 # capacitors in a column right of them; both tie on Metal5 and above.
 proc block_transient_boost {} {
     load ldo_transient_boost
-    trunks {VIN VSS VOUT VREF VFB NBIAS TAIL PG DA DB RT XO XU} -1 1.4 {VIN 1.5 VSS 1.5 VOUT 1.5}
+    # The detectors' own nodes take the trunks nearest the devices: XU and
+    # XO are small diodes' nodes, where every femtofarad of wire slows the
+    # response to a fast VOUT fall or rise.
+    trunks {XU XO DB DA RT PG TAIL VOUT VIN VSS NBIAS VFB VREF} -1 1.4 {VIN 1.5 VSS 1.5 VOUT 1.5}
 
     # clamp and VOUT floor
     set y [mos_half nmos 10]
@@ -553,13 +559,13 @@ proc block_transient_boost {} {
     set base [expr {$y + [mos_half nmos 10]}]
 
     # pass-gate sink
-    set y [expr {$base + 2.5 + [mos_half nmos 7]}]
-    strap [mos_row nmos 7 {{0.5 1}} 0 $y] {{PG XU VSS VSS}}
-    set top [expr {$y + [mos_half nmos 7]}]
+    set y [expr {$base + 2.5 + [mos_half nmos 5]}]
+    strap [mos_row nmos 5 {{0.5 1}} 0 $y] {{PG XU VSS VSS}}
+    set top [expr {$y + [mos_half nmos 5]}]
 
     # tail boost
     set y [expr {$top + 2.5 + [mos_half nmos 6]}]
-    strap [mos_row nmos 6 {{0.5 4} {0.5 2}} 0 $y] {{TAIL XO VSS VSS} {TAIL XU VSS VSS}}
+    strap [mos_row nmos 6 {{0.5 1} {0.5 4}} 0 $y] {{TAIL XU VSS VSS} {TAIL XO VSS VSS}}
     set top [expr {$y + [mos_half nmos 6]}]
 
     # excess diodes
@@ -571,24 +577,26 @@ proc block_transient_boost {} {
 
     # bias sinks
     set y [expr {$top + 2.5 + [mos_half nmos 4]}]
-    set units [mos_row nmos 4 {{4 4} {4 2} {4 2}} 0 $y]
-    strap $units {{RT NBIAS VSS VSS} {XO NBIAS VSS VSS} {XU NBIAS VSS VSS}}
+    # XU's unit first, nearest its trunk, so that its bar is the shortest
+    set units [mos_row nmos 4 {{3.8 4} {4 2} {4 4}} 0 $y]
+    strap $units {{XU NBIAS VSS VSS} {XO NBIAS VSS VSS} {RT NBIAS VSS VSS}}
     set right [lindex [dict get [lindex $units end] bbox] 2]
     set top [expr {$y + [mos_half nmos 4]}]
 
+    # PMOS loads and copies, between the sinks and the replica pair so that
+    # XO and XU on one side and DA and DB on the other stay short
+    set y [expr {$top + 3.0 + [mos_half pmos 8]}]
+    strap [mos_row pmos 8 {{1 1} {1 1} {1 1} {1 2}} 0 $y 0] {{DA DA VIN VIN} {XO DA VIN VIN} {DB DB VIN VIN} {XU DB VIN VIN}}
+    set top [expr {$y + [mos_half pmos 8]}]
+
     # replica pair, A B B A A B B A between dummies
-    set y [expr {$top + 2.5 + [mos_half nmos 10]}]
+    set y [expr {$top + 3.0 + [mos_half nmos 10]}]
     set nets {}
     foreach unit {D A B B A A B B A D} {
         lappend nets [dict get {D {VSS dummy VSS VSS} A {DA VFB RT VSS} B {DB VREF RT VSS}} $unit]
     }
     strap [mos_row nmos 10 [lrepeat 10 {2 2}] 0 $y] $nets
     set top [expr {$y + [mos_half nmos 10]}]
-
-    # PMOS loads and copies
-    set y [expr {$top + 3.0 + [mos_half pmos 8]}]
-    strap [mos_row pmos 8 [lrepeat 4 {1 1}] 0 $y 0] {{DA DA VIN VIN} {XO DA VIN VIN} {DB DB VIN VIN} {XU DB VIN VIN}}
-    set top [expr {$y + [mos_half pmos 8]}]
 
     # return resistors
     # Legs are 36.53 um, not 37: the extracted length includes about 0.48 um
@@ -624,13 +632,20 @@ proc assemble {blocks tracks gap} {
     set x 0
     set top 0
     set pins {}
-    foreach {cell result bb} $blocks {
+    foreach {cell flip result bb} $blocks {
         lassign $result ports ytop
         set dx [expr {$x - [lindex $bb 0]}]
         box values [r2 $dx]um 0um [r2 $dx]um 0um
         getcell $cell child 0 0
+        if {$flip} {
+            # mirrored left to right in place, so that its trunks face the
+            # block on its right
+            sideways
+            select clear
+        }
         dict for {net pin} $ports {
             lassign $pin px pw
+            if {$flip} { set px [expr {[lindex $bb 0] + [lindex $bb 2] - $px}] }
             lappend pins [list $net [expr {$px + $dx}] $pw $ytop]
         }
         set top [expr {max($top, $ytop)}]
@@ -639,15 +654,36 @@ proc assemble {blocks tracks gap} {
     set right [expr {$x - $gap}]
     set left -2.0
 
-    # tracks
+    # Tracks. The supply and output tracks run the core's width, so that
+    # the pass array can meet them anywhere along it; every other track runs
+    # only between its outermost trunks, which keeps its wire capacitance to
+    # what the net needs.
+    set span {}
+    foreach pin $pins {
+        lassign $pin net px pw ytop
+        set a [expr {$px - $pw / 2.0 - 1.0}]
+        set b [expr {$px + $pw / 2.0 + 1.0}]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a0 b0
+            set a [expr {min($a, $a0)}]
+            set b [expr {max($b, $b0)}]
+        }
+        dict set span $net [list $a $b]
+    }
     set y [expr {$top + 3.0}]
     set tracky {}
     foreach {net width label} $tracks {
         set y [expr {$y + $width / 2.0}]
-        rect m5 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
+        if {$net in {VIN VSS VOUT}} {
+            lassign [list $left $right] a b
+        } else {
+            lassign [dict get $span $net] a b
+        }
+        rect m5 $a [expr {$y - $width / 2.0}] $b [expr {$y + $width / 2.0}]
+        puts "track $net [r2 $a] to [r2 $b]"
         dict set tracky $net [list $y $width]
         if {$label} {
-            box values [r2 $left]um [r2 [expr {$y - $width / 2.0}]]um [r2 [expr {$left + 1.0}]]um [r2 [expr {$y + $width / 2.0}]]um
+            box values [r2 $a]um [r2 [expr {$y - $width / 2.0}]]um [r2 [expr {$a + 1.0}]]um [r2 [expr {$y + $width / 2.0}]]um
             label $net FreeSans 0.5 0 0 0 c metal5
             select area label
             port make
@@ -670,17 +706,20 @@ proc assemble {blocks tracks gap} {
 # ================================================================ build
 # ports VIN VSS VREF VFB IBIAS PG VOUT
 
+# The transient boost is mirrored so that its VREF, VFB, TAIL and NBIAS
+# trunks stand next to the amplifier's: VFB is the divider's midpoint, where
+# wire capacitance against the divider's resistance costs phase margin.
 set blocks {}
-foreach {cell proc} {
-    ldo_transient_boost    block_transient_boost
-    ldo_amp_bias           block_amp_bias
-    ldo_supply_feedforward block_supply_feedforward
-    ldo_buffer             block_buffer
-    ldo_compensation       block_compensation
+foreach {cell flip proc} {
+    ldo_transient_boost    1 block_transient_boost
+    ldo_amp_bias           0 block_amp_bias
+    ldo_supply_feedforward 0 block_supply_feedforward
+    ldo_buffer             0 block_buffer
+    ldo_compensation       0 block_compensation
 } {
     set result [$proc]
     select top cell
-    lappend blocks $cell $result [box values]
+    lappend blocks $cell $flip $result [box values]
 }
 set tracks {
     VIN   6.0 1

@@ -24,11 +24,11 @@ XM9   TAIL  XO    VSS   VSS  sg13_hv_nmos  w=24u  l=0.5u ng=4   ; 24 x the exces
 XM10  VOUT  XO    VSS   VSS  sg13_hv_nmos  w=600u l=0.5u ng=60  ; 600 x: about 1 mA clamp 90 mV over, for the last tens of ns of a release
 
 * under detector: VOUT below the window
-XM11  XU    DB    VIN   VIN  sg13_hv_pmos  w=8u   l=1u   ng=1   ; copy of the VREF side
-XM12  XU    NBIAS VSS   VSS  sg13_hv_nmos  w=8.0u l=4u   ng=2   ; threshold, as XM7
+XM11  XU    DB    VIN   VIN  sg13_hv_pmos  w=16u  l=1u   ng=2   ; two copies of the VREF side: twice the current that charges XU on a fast fall
+XM12  XU    NBIAS VSS   VSS  sg13_hv_nmos  w=16u  l=3.8u ng=4   ; threshold about 1.24 x the copies at rest: clears the amplifier's offset over mismatch at ss_cold
 XM13  XU    XU    VSS   VSS  sg13_hv_nmos  w=1u   l=0.5u ng=1   ; takes the excess over the threshold
-XM14  TAIL  XU    VSS   VSS  sg13_hv_nmos  w=12u  l=0.5u ng=2   ; 12 x the excess: more tail while EAO must fall
-XM15  PG    XU    VSS   VSS  sg13_hv_nmos  w=7u   l=0.5u ng=1   ; 7 x: about 20 uA pass-gate sink 90 mV under; more rings at 200 pF
+XM14  TAIL  XU    VSS   VSS  sg13_hv_nmos  w=6u   l=0.5u ng=1   ; 6 x the excess of the two copies: more tail while EAO must fall; 12 x lowered the step's floor
+XM15  PG    XU    VSS   VSS  sg13_hv_nmos  w=5u   l=0.5u ng=1   ; 5 x: about 25 uA pass-gate sink 90 mV under with the two copies; more rings at 200 pF
 
 * VOUT floor
 * When VREF arrives late, the under detector pulls EAO and DB down fast, and

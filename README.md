@@ -2,7 +2,7 @@
 
 kusadaptldo is a capacitor-less low-dropout regulator hard macro on IHP SG13G2. It supplies 1.2 V at 50 uA to 10 mA to the sg13_lv readout domain of a sensor chip, from a 2.5 V to 3.6 V supply, over -40 C to 125 C, with 0 pF to 200 pF on its output and no external capacitor. Every device is an sg13_hv transistor or a kit passive.
 
-The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 39 uA (iq bench, tt). A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A class-AB sensor on a 5 pF capacitor pushes about Cc x dVIN/dt into or out of the amplifier output, so the pass gate follows supply steps in both directions and VOUT does not overshoot at power-up. A replica of the error pair watches VFB. Outside a window of about 10 mV it raises the amplifier's tail, and it either clamps VOUT or pulls the pass gate down, so a load step from 50 uA to 10 mA or back with 1 us edges keeps VOUT between 1.07 V and 1.29 V at every corner (fullstep bench). Inside the window it carries only its bias, so the loop's small-signal response is that of the amplifier. A bleed of 2 % of the load, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
+The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 43 uA (iq bench, tt). A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A class-AB sensor on a 5 pF capacitor pushes about Cc x dVIN/dt into or out of the amplifier output, so the pass gate follows supply steps in both directions and VOUT does not overshoot at power-up. A replica of the error pair watches VFB. Outside a window of about 10 mV it raises the amplifier's tail, and it either clamps VOUT or pulls the pass gate down, so a load step from 50 uA to 10 mA or back with 1 us edges keeps VOUT between 1.07 V and 1.29 V at every corner (fullstep bench, extracted core). Inside the window it carries only its bias, so the loop's small-signal response is that of the amplifier. A bleed of 2 % of the load, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
 
 ## 1. Block diagram
 
@@ -39,7 +39,7 @@ The macro has five ports.
 
 ## 3. Blocks
 
-Each block is one hand-written SPICE subcircuit in spice/, with the reason for each size beside the device. The first six blocks form the core, which will be drawn. The pass device and the divider stay schematic with estimated wire loads.
+Each block is one hand-written SPICE subcircuit in spice/, with the reason for each size beside the device. The first six blocks form the core, which is drawn (section 5) and simulated as its extraction. The pass device and the divider stay schematic with estimated wire loads on PG and VOUT.
 
 | Block              | File                               | Contents                                                                                     |
 |--------------------|------------------------------------|----------------------------------------------------------------------------------------------|
@@ -56,80 +56,95 @@ Each block is one hand-written SPICE subcircuit in spice/, with the reason for e
 
 ## 4. Results
 
-The table below gives the worst figure of each row of the specification over the three corners (tt at 3.3 V and 27 C, ss_cold at 2.5 V and -40 C with wcs passives, ff_hot at 3.6 V and 125 C with bcs passives) and the conditions that each row names. Every figure comes from `signoff sim signoff/kusadaptldo.toml BENCH --corner tt,ss_cold,ff_hot` on this revision, which judges the same rows as `signoff run`, on the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model yet.
+The table below gives the worst figure of each row of the specification over the three corners (tt at 3.3 V and 27 C, ss_cold at 2.5 V and -40 C with wcs passives, ff_hot at 3.6 V and 125 C with bcs passives) and the conditions that each row names. Every figure comes from `signoff run signoff/kusadaptldo.toml` on this revision. The core is simulated as its extraction from the drawn layout (capacitance only, `make layout`), with the pass device and the divider schematic and their estimated wire loads; the source column says where a figure comes from a block's schematic instead. signoff prints such a row as "met on the schematic", since the pass device and the divider are not drawn. None comes from the model yet. The core_function row of signoff/ldo_core.toml, the core's function with its extraction, reads 0.29 % at ss_cold against 3 % (`signoff run signoff/ldo_core.toml`).
 
-| Row                 | Limit              | Worst figure  | Where                               |
-|---------------------|--------------------|---------------|-------------------------------------|
-| function_typical    | at most 3 %        | 0.16 %        | tt                                  |
-| function_corners    | at most 3 %        | 0.29 %        | ss_cold                             |
-| vout_low            | at least 1.164 V   | 1.1915 V      | ss_cold, 2.5 V, 30 mismatch samples |
-| vout_high           | at most 1.236 V    | 1.2084 V      | ff_hot, 3.6 V, 30 mismatch samples  |
-| load_regulation     | at most 20 mV      | 1.6 mV        | ss_cold, 2.5 V                      |
-| phase_margin        | at least 45 deg    | 60.9 deg      | ff_hot, 50 uA, 200 pF, PG break     |
-| undershoot          | at most 150 mV     | 30 mV         | ff_hot                              |
-| settling            | at most 5 us       | 1.53 us       | ff_hot                              |
-| psrr_10k            | at least 40 dB     | 62.9 dB       | ss_cold                             |
-| startup_time        | at most 20 us      | 6.5 us        | ss_cold, 10 mA                      |
-| startup_peak        | at most 1.32 V     | 1.2001 V      | ff_hot, 50 uA                       |
-| quiescent           | at most 50 uA      | 39.0 uA       | tt                                  |
-| psrr_1meg (stretch) | at least 20 dB     | 7.3 dB, unmet | ff_hot                              |
-| vout_2v3 (stretch)  | 1.164 V to 1.236 V | 1.1958 V      | ss_cold, 2.3 V                      |
-| model_undershoot    | at most 20 %       | not measured  | the model is not built yet          |
+| Row                 | Limit              | Worst figure  | Where                               | Source         |
+|---------------------|--------------------|---------------|-------------------------------------|----------------|
+| function_typical    | at most 3 %        | 0.16 %        | tt                                  | extracted core |
+| function_corners    | at most 3 %        | 0.29 %        | ss_cold                             | extracted core |
+| vout_low            | at least 1.164 V   | 1.1885 V      | ss_cold, 2.5 V, 30 mismatch samples | extracted core |
+| vout_high           | at most 1.236 V    | 1.2036 V      | ff_hot, 3.6 V, 30 mismatch samples  | extracted core |
+| load_regulation     | at most 20 mV      | 1.5 mV        | ss_cold, 2.5 V                      | extracted core |
+| phase_margin        | at least 45 deg    | 58.4 deg      | ss_cold, 10 mA, 200 pF              | extracted core |
+| undershoot          | at most 150 mV     | 32.4 mV       | ff_hot                              | extracted core |
+| settling            | at most 5 us       | 1.51 us       | ff_hot                              | extracted core |
+| psrr_10k            | at least 40 dB     | 62.5 dB       | ss_cold                             | extracted core |
+| startup_time        | at most 20 us      | 6.5 us        | ss_cold, 10 mA                      | extracted core |
+| startup_peak        | at most 1.32 V     | 1.2004 V      | ss_cold, 50 uA                      | extracted core |
+| quiescent           | at most 50 uA      | 42.9 uA       | tt                                  | extracted core |
+| psrr_1meg (stretch) | at least 20 dB     | 7.3 dB, unmet | ff_hot                              | extracted core |
+| vout_2v3 (stretch)  | 1.164 V to 1.236 V | 1.1958 V      | ss_cold, 2.3 V                      | extracted core |
+| model_undershoot    | at most 20 %       | not measured  | the model is not built yet          | none           |
 
-Rows of the project's own guard the transients between the specification's rows, from the same runs. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us. The linestep bench steps VIN from 2.5 V to 3.6 V, back and up again with 1.1 us edges, at 50 uA, 1 mA and 10 mA with 0 pF and 200 pF. The fullstep bench steps the load from 50 uA to 10 mA and back with 1 us edges, at 0 pF and 200 pF. The late bench holds IBIAS or VREF off for 30 us after the supply ramp, at 50 uA and 10 mA. The boost_block bench sweeps VFB about VREF over 30 mismatch samples, and the rest bench reads the boost's outputs and the ground current at the closed loop's operating point over 30 samples.
+Rows of the project's own guard the transients between the specification's rows, from the same run. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us. The linestep bench steps VIN from 2.5 V to 3.6 V, back and up again with 1.1 us edges, at 50 uA, 1 mA and 10 mA with 0 pF and 200 pF. The fullstep bench steps the load from 50 uA to 10 mA and back with 1 us edges, at 0 pF and 200 pF. The late bench holds IBIAS or VREF off for 30 us after the supply ramp, at 50 uA and 10 mA. The boost_block bench sweeps VFB about VREF over 30 mismatch samples, and the rest bench reads the boost's outputs and the ground current at the closed loop's operating point over 30 samples, both at each corner.
 
-| Own row          | Limit           | Worst figure | Where                                  |
-|------------------|-----------------|--------------|----------------------------------------|
-| ramp_feedforward | at least 2.5 uA | 3.14 uA      | ff_hot                                 |
-| feedforward_off  | at most 20 nA   | 0.0017 nA    | ff_hot, 50 us after the ramp           |
-| linestep_high    | at most 1.32 V  | 1.285 V      | ff_hot, 50 uA, 0 pF                    |
-| linestep_low     | at least 1.05 V | 1.106 V      | ff_hot, 50 uA, 0 pF                    |
-| fullstep_high    | at most 1.32 V  | 1.290 V      | ff_hot, 0 pF                           |
-| fullstep_low     | at least 1.05 V | 1.072 V      | ff_hot, 0 pF                           |
-| startup_time_0pf | at most 20 us   | 6.5 us       | ss_cold, 10 mA                         |
-| startup_peak_0pf | at most 1.32 V  | 1.1997 V     | ff_hot, 10 mA                          |
-| late_peak        | at most 1.32 V  | 1.242 V      | ff_hot, 50 uA, IBIAS 30 us late        |
-| late_low         | at least -0.1 V | 0.000 V      | tt, 10 mA, both 30 us late             |
-| late_settling    | at most 20 us   | 1.85 us      | tt, 50 uA, IBIAS 30 us late            |
-| boost_clamp_rest | at most 2 uA    | 0.22 uA      | ff_hot, 30 mismatch samples            |
-| boost_tail_rest  | at most 0.5 uA  | 0.010 uA     | ff_hot, 30 mismatch samples            |
-| rest_gate_sink   | at most 50 nA   | 5.9 nA       | ff_hot, 50 uA, 3.6 V, 30 samples       |
-| rest_tail_boost  | at most 50 nA   | 11.6 nA      | ff_hot, 50 uA, 3.6 V, 30 samples       |
-| rest_clamp       | at most 2 uA    | 0.28 uA      | ff_hot, 50 uA, 3.6 V, 30 samples       |
+| Own row          | Limit           | Worst figure | Where                                  | Source                   |
+|------------------|-----------------|--------------|----------------------------------------|--------------------------|
+| ramp_feedforward | at least 2.5 uA | 3.10 uA      | ff_hot                                 | feedforward schematic    |
+| feedforward_off  | at most 20 nA   | 0.0016 nA    | ff_hot, 50 us after the ramp           | feedforward schematic    |
+| linestep_high    | at most 1.32 V  | 1.285 V      | ff_hot, 50 uA, 0 pF                    | extracted core           |
+| linestep_low     | at least 1.05 V | 1.104 V      | ff_hot, 50 uA, 0 pF                    | extracted core           |
+| fullstep_high    | at most 1.32 V  | 1.289 V      | ff_hot, 0 pF                           | extracted core           |
+| fullstep_low     | at least 1.05 V | 1.074 V      | ff_hot, 0 pF                           | extracted core           |
+| startup_time_0pf | at most 20 us   | 6.5 us       | ss_cold, 10 mA                         | extracted core           |
+| startup_peak_0pf | at most 1.32 V  | 1.1997 V     | ff_hot, 10 mA                          | extracted core           |
+| late_peak        | at most 1.32 V  | 1.227 V      | ff_hot, 10 mA, IBIAS 30 us late        | extracted core           |
+| late_low         | at least -0.1 V | 0.000 V      | tt, 10 mA, both 30 us late             | extracted core           |
+| late_settling    | at most 20 us   | 3.92 us      | ss_cold, 50 uA, both 30 us late        | extracted core           |
+| boost_clamp_rest | at most 2 uA    | 0.22 uA      | ff_hot, 30 mismatch samples            | transient boost schematic |
+| boost_tail_rest  | at most 0.5 uA  | 0.008 uA     | ff_hot, 30 mismatch samples            | transient boost schematic |
+| rest_gate_sink   | at most 50 nA   | 2.0 nA       | ff_hot, 50 uA, 3.6 V, 30 samples       | extracted core           |
+| rest_tail_boost  | at most 50 nA   | 8.8 nA       | ff_hot, 50 uA, 3.6 V, 30 samples       | extracted core           |
+| rest_clamp       | at most 2 uA    | 0.23 uA      | ff_hot, 50 uA, 3.6 V, 30 samples       | extracted core           |
 
-At 10 mA the macro draws 331 uA to 411 uA from VIN beyond the load, over the three corners, 2.5 V and 3.6 V and 30 mismatch samples (rest bench), and the held bleed, twenty sense currents, takes about 200 uA of it. Supply dips below 2.5 V are outside the specified range and are not covered. A dip from 3.3 V to 1.6 V and back at 1 V/us lets VOUT reach about 1.33 V at ss_cold on the way back, because the loop winds up in dropout (design review, finding B5).
+At 10 mA the macro draws 325 uA to 414 uA from VIN beyond the load, over the three corners, 2.5 V and 3.6 V and 30 mismatch samples (rest bench), and the held bleed, twenty sense currents, takes about 200 uA of it. Supply dips below 2.5 V are outside the specified range and are not covered. A dip from 3.3 V to 1.6 V and back at 1 V/us lets VOUT reach about 1.33 V at ss_cold on the way back, because the loop winds up in dropout (design review, finding B5; run on the schematic before the core was drawn).
 
-The crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt) and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt) are run outside CI and committed.
+The first extraction moved the loop's margin from 60.9 deg to 56.6 deg and the full load step's lowest VOUT from 1.072 V to 1.061 V. After changes to the layout and the transient boost they read 58.4 deg and 1.074 V, and the quiescent current rose from 39.3 uA to 42.9 uA; the design notes (sections 16 to 20) and the design review (section 7) give the causes and the changes. Two findings stay open there (E9 and E10): at the ss_cold_bcs crossing with 200 pF the release peak reaches 1.3225 V in one of 30 mismatch samples, above the 1.32 V limit, and the under detector's window at ss_cold has a thin margin against the amplifier's offset.
+
+The crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt) and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt) are run outside CI and committed, both with the extracted core. At the crossings the supply steps stay between 1.091 V and 1.302 V (ss_hot_low, 50 uA, 0 pF) and the load step between 1.066 V (ss_hot_low, 0 pF) and 1.302 V (ss_cold_bcs, 200 pF). Over 30 mismatch samples at those crossings (`signoff sim build/crossings/crossings.toml BENCH --corner C --at ... --samples 30`, not recorded in runs/) the supply steps stay between 1.0834 V and 1.3053 V and the load step's lowest VOUT between 1.0591 V and 1.0708 V, while its highest VOUT at ss_cold_bcs reaches 1.3225 V in one sample, the open finding above. At each row's worst case, 30 samples keep every row met: the phase margin at least 57.7 deg, the load step between 1.0668 V and 1.2953 V and the supply steps between 1.0966 V and 1.2878 V (runs/mismatch.txt).
 
 The 1 MHz supply rejection is set by |1 + T| near the loop's crossing and is printed unmet, as the plan expected, and signoff/pending lists it. The rows and parts that are not built yet stand in signoff/pending, which `make check` prints.
 
-## 5. Usage
+## 5. Layout
 
-The tools below must be on the path: ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcllib, GNU make, and `signoff`, the project's sign-off command. The IHP SG13G2 kit must be under PDK_ROOT.
+The core is drawn by layout/ldo_core.tcl, a Magic script run in batch by `make layout`, which places the kit's generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd, rhigh) for this core and wires them, then adds the resistor marker layers with layout/resistor_layers.py and writes build/gds/ldo_core.gds. The blocks stand side by side, each in its own cell with its nets on Metal4 trunks, and their port trunks rise into a channel of Metal5 tracks above them, where the core's ports VIN, VSS, VOUT, PG, VREF, VFB and IBIAS are labelled. The input pair is a common centroid in two rows (D A B D over D B A D, D a dummy), the mirror load stands on the pair's axis with dummies, the tail and sense mirrors are interdigitated with dummies, the transient boost's replica pair is cross-coupled between dummies, and the follower sits in its own n-well tied to PG.
+
+The core's outline is 84,717 um² (ldo_core.area_um2, `signoff run signoff/ldo_core.toml`), of which the MIM units take about 11,700 um². DRC is clean and LVS matches in the same run. The design notes (section 15) give the widths of the wide nets and their reasons, and the placement of the capacitors.
+
+The picture below is rendered from build/gds/ldo_core.gds by layout/picture.py (`make picture`); it is generated, and committed with its generator.
+
+![Layout of the core](doc/ldo_core_layout.png)
+
+## 6. Usage
+
+The tools below must be on the path: ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcllib, GNU make, Magic, netgen and KLayout, a Python with KLayout's module (PYTHON, or PYTHON_EXE, or python3), and `signoff`, the project's sign-off command, which the project needs and does not provide. The IHP SG13G2 kit must be under PDK_ROOT. .ci/run installs what is missing.
 
 ```
 make                                    # every bench of the whole circuit at tt
 make sim BENCH=loop CORNER=ss_cold      # one bench at one corner
-make check                              # measurement tests, then signoff run on each configuration
+make layout                             # the drawn core, written to build/gds/ldo_core.gds
+make picture                            # the layout picture, doc/ldo_core_layout.png
+make check                              # the layout, the measurement tests, then signoff run on each configuration
 make review                             # design-review runs, written to runs/review.txt
 make crossings                          # block benches, supply and load steps at the crossings, written to runs/crossings.txt
 make mismatch                           # 30 mismatch samples at each row's worst case, written to runs/mismatch.txt
 ```
 
-`make check` is the test command that CI runs. It runs the tcltest cases of the loop-gain measurement, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off.
+`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the loop-gain measurement, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each configuration carries a planted fault, a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off.
 
-## 6. Checks not written here
+## 7. Checks not written here
 
 The specification asks for a script of the project's own that measures two of the kit's rules, the substrate-tie distance of LU.b and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). That script is not written. signoff's DRC runs the kit's KLayout decks, which hold both rules, and the project writes no second copy of a check that signoff makes. The item stands in signoff/pending.
 
-## 7. Repository
+## 8. Repository
 
 | Folder      | Contents                                                               |
 |-------------|------------------------------------------------------------------------|
 | spice/      | the blocks, the core and the top level                                 |
+| layout/     | the core's Magic script, the resistor-layer and picture scripts     |
 | benches/    | one ngspice deck per bench, and one per block with its next stage as load |
 | tcl/        | the loop-gain measurement and the scripts behind the make targets      |
-| tests/      | tcltest cases, with inputs written here in tests/cases/               |
+| tests/      | tcltest cases, with inputs written here in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/    | the configuration, the locked limits and the pending list              |
-| doc/        | the design review table and the design notes                           |
+| doc/        | the design review table, the design notes and the layout picture       |
 | runs/       | recorded results of runs outside CI, and the corner crossings          |

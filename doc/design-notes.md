@@ -60,14 +60,72 @@ With IBIAS held off for 30 us, the replica's diode nodes, charged during the sup
 
 At the ff_hot_wcs crossing the window then closed to about 4 mV, and over 30 samples the clamp carried up to 12.4 uA at rest (boost_block at the crossing, 30 samples). The 1 MOhm keepers take VSG/R from each diode, so the copy at rest follows the diode's VSG and the resistor corner while the threshold does not. Dropping the keepers and the 2 pF capacitor, with a 2 MOhm pull-down on the under side as well, did not work: the late bench went back to 1.35 V, because the diode must charge the 2 pF capacitor while VIN ramps with no bias, and the step fell to 1.009 V at ff_hot and 200 pF without the capacitor. The threshold was raised instead, from 1.1 to 1.2 times the copy at rest at tt. The clamp then carries at most 0.52 uA at rest over 30 samples at ff_hot_wcs, and the quiescent current spreads from 37.2 uA to 40.0 uA at tt and from 39.0 uA to 41.4 uA at ff_hot over 30 samples (iq bench). The boost_clamp_rest and boost_tail_rest rows hold the detectors off at rest over 30 samples at every corner.
 
-Two cheaper changes each gained about 20 mV in scratch runs. A bleed on VOUT of twenty sense currents, held for 1.6 us by a resistor into the gate of its device, lowers the release peak, and a 3 uA minimum leg in place of 1 uA speeds the pass gate at 50 uA and raises the lowest VOUT of the step. The fullstep rows now read 1.290 V and 1.072 V at worst (ff_hot, 0 pF), and the crossings and mismatch samples are in runs/crossings.txt and runs/mismatch.txt. The cost is quiescent current, 38.96 uA at tt in place of 14.6 uA (iq bench), and a bleed of 200 uA at 10 mA.
+Two cheaper changes each gained about 20 mV in scratch runs. A bleed on VOUT of twenty sense currents, held for 1.6 us by a resistor into the gate of its device, lowers the release peak, and a 3 uA minimum leg in place of 1 uA speeds the pass gate at 50 uA and raises the lowest VOUT of the step. The fullstep rows then read 1.290 V and 1.072 V at worst on the schematic (ff_hot, 0 pF); sections 16 and 17 give them with the extracted core, and the crossings and mismatch samples are in runs/crossings.txt and runs/mismatch.txt. The cost is quiescent current, 38.96 uA at tt in place of 14.6 uA (iq bench), and a bleed of 200 uA at 10 mA.
 
 With the threshold at 1.2 times the copy at rest, the detectors were also checked in closed loop over 30 samples at every corner, 50 uA and 10 mA, 2.5 V and 3.6 V: the pass-gate sink carries at most 5.9 nA and the tail boosts at most 11.6 nA at rest (rest bench), and the loop keeps at least 60.4 deg at every load and capacitance over the same samples.
 
 ## 13. PSRR at 1 MHz
 
-The stretch row read 4.9 dB at ss_cold on the first circuit. With the supply feedforward it read 7.6 dB, and with the transient boost it reads 7.28 dB at ff_hot, 8.37 dB at tt and 8.66 dB at ss_cold (psrr bench). The psrr bench is a small-signal run, in which the boost's detectors stay inside their window, so the small change from 7.6 dB comes from the parts that act in small signal: the larger minimum pull-up, the held bleed and the capacitor across the pass device. Which of them moved it was not run separately. The row stays unmet.
+The stretch row read 4.9 dB at ss_cold on the first circuit. With the supply feedforward it read 7.6 dB, and with the transient boost it read 7.28 dB at ff_hot, 8.37 dB at tt and 8.66 dB at ss_cold on the schematic (psrr bench). With the extracted core it reads 7.25 dB at ff_hot (signoff run). The psrr bench is a small-signal run, in which the boost's detectors stay inside their window, so the small change from 7.6 dB comes from the parts that act in small signal: the larger minimum pull-up, the held bleed and the capacitor across the pass device. Which of them moved it was not run separately. The row stays unmet.
 
 ## 14. VOUT below ground when VREF arrives late
 
 With the transient boost in place, VREF arriving 30 us after the supply pulled an unloaded VOUT to -0.50 V at ss_cold, -0.37 V at tt and -0.16 V at ff_hot, at 50 uA and 0 pF (scratch runs of the late deck with a minimum measurement). The first circuit dipped to -46 mV in the same case. As VREF rises, the under detector sees VFB far below VREF, its tail boost pulls EAO down and DB falls by several hundred millivolts, and Cc and XC1 carry both falls into VOUT, which the pass device cannot hold up because it only sources. Without the tail boost the dip was still -0.20 V. An NMOS from VIN to VOUT with its gate at NBIAS now copies the NBIAS diode at VOUT = 0 and sources more below that. At 40 um wide it keeps VOUT above ground in every case of the late bench, and the late_low row holds it at -0.1 V or above. It is off at 1.2 V, where its gate sits below its source.
+
+## 15. Drawing the core
+
+The core is drawn by layout/ldo_core.tcl in batch Magic from the kit's generators, one cell per block, the blocks side by side on one baseline. Each block's nets run on vertical Metal4 trunks left of its devices, and Metal3 bars reach each device from its trunk. The port trunks rise into a channel of horizontal Metal5 tracks, one per net, where the core's ports are labelled. The wide nets are VIN and VSS on 6 um Metal5 tracks, VOUT on 4 um and PG on 3 um, with 1.5 um Metal4 trunks for VIN, VSS and VOUT in each block; other nets use 0.6 um trunks and 1 um tracks. The kit's technology LEF for its standard cells gives Metal3 to Metal5 0.103 Ohm per square and 2 mA/um of average DC current. The pass device's 10 mA does not flow in the core: the pass device stays schematic, and its array ties to VIN and VOUT on its own metal. The core itself draws at most 414 uA from VIN at 10 mA, over the corners, both supply ends and 30 samples (signoff run, rest bench), and VOUT carries the held bleed of about 200 uA and the clamp, sized for about 1 mA for tens of nanoseconds. A 6 um VIN track over the core's 520 um is 8.9 Ohm end to end, so the core's own current drops at most about 3.7 mV along it; at 2 mA/um it could carry 12 mA, the pass device's current included, should the array tap it. VOUT's 4 um track is 13.4 Ohm end to end, so the bleed drops at most 2.7 mV along it at 10 mA and the clamp's pulse about 13 mV after a load release; the divider senses VOUT at the top level, not along this track. PG carries only the pass gate's charging current, and its 3 um leave room for the array to tap it. Current density was not checked by a tool; the figures here are from the widths and the simulated currents.
+
+The MIM units take about 11,700 um² of the core's 84,717 um² (nine 26.5 um units of Cc, four 28.85 um units of the feedforward's sense capacitor, two 26.1 um units on DB and one 26 um unit across the pass device). Each block keeps its capacitors in its own column, beside the devices that they load, so that Cc's plates tie straight to Rz and VOUT and DB's plates to the boost's diode. The rest of the area is the blocks' columns, which are not compacted, and the channel of tracks above them.
+
+These failures were met on the way, in runs of signoff's DRC and LVS on the ldo_core configuration.
+
+- The kit's via procedures expect `box width` in Magic's internal units, and under the script's `snap internal` with boxes set in microns they read microns and drew cuts of the wrong size. The script paints its own cuts and enclosures (proc via).
+- A TopVia1 drawn at the Via4 size failed its size rule. TopMetal1 ties (proc tie6) draw a 0.9 um TopVia1 inside 1.2 um of Metal5 and a 1.8 um TopMetal1 bar.
+- Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so LVS saw no resistor. layout/resistor_layers.py adds both to the GDS after Magic, nSD 0.18 um around body and heads, EXTBlock closed over the gaps between legs.
+- The rhigh serpentine's extracted length includes about 0.48 um per bend, so ten 37 um legs extracted about 4.8 um longer than the schematic's 370 um. The legs are 36.53 um. The generator also leaves a 0.13 um gap before the end head, which the script bridges with poly.
+- Short Metal3 landings under the lifted sources failed the Metal3 area rule; they get a 0.4 um pad. Short Metal2 strips failed the Metal2 area rule; they are extended.
+
+## 16. What the extraction moved
+
+The first drawn core, simulated with the schematic pass device and divider, moved two figures. The loop's margin fell from 60.9 deg (schematic with estimated wire loads, revision d1545a3) to 56.6 deg at ss_cold, 10 mA, 200 pF, VFB break, and the lowest VOUT of the full load step from 1.072 V to 1.061 V at ff_hot and 200 pF (signoff sim, loop and fullstep benches). Over 30 mismatch samples at that case the step reached 1.0494 V in sample 14, below the 1.05 V limit (make mismatch on the first drawn core).
+
+Scratch runs of the fullstep deck at ff_hot and 200 pF with the extracted capacitors deleted net by net found the cause. With none, the step reached 1.0839 V; without the boost's internal nets, 1.0813 V; without XU alone, 1.0787 V. XU, the under detector's diode node, carried 48 fF of wire against a diode of 1 um by 0.5 um, which must charge it to threshold before the gate sink and tail boost conduct. The same runs of the loop deck gave 62.9 deg with no extracted capacitors and 62.5 deg without those on VFB alone: VFB's 124 fF of wire makes a pole near 24 MHz with the divider's 46 kOhm, about 4.5 deg at the 2 MHz crossing.
+
+The layout was changed, not the circuit. Internal trunks now end at their last bar instead of the block's top. In the boost, XU and XO take the trunks nearest the devices, the PMOS row stands between the sinks and the replica pair, and XU's units come first in their rows, so that XU's bars are the shortest. The boost block is mirrored so that its VFB, VREF, TAIL and NBIAS trunks face the amplifier's, and every track but VIN, VSS and VOUT runs only between its outermost trunks. XU fell to 24 fF and VFB to 113 fF. The margin then read 58.4 deg and the step's lowest VOUT 1.0675 V at ff_hot and 0 pF and 1.0715 V at 200 pF (signoff sim, loop and fullstep benches, before the changes of sections 17 and 18).
+
+## 17. Under detector on at rest over mismatch at ss_cold
+
+Once the rest rows were judged over 30 samples at each of the three corners with the extracted core, sample 20 at ss_cold, 50 uA and 3.6 V carried 115.6 nA of gate sink and 129.9 nA of tail boost against the 50 nA limits (signoff run, rest bench). The loop held VFB 7.36 mV below VREF, from the amplifier's offset, and XU stood at 0.64 V. Over the 30 samples VFB - VREF spread from -7.4 mV to +4.6 mV at that case. The window is narrowest at -40 C, where the replica pair's slope is steepest, and the copy and threshold mirrors' own mismatch narrows it further.
+
+Three changes were tried in scratch runs of the rest and fullstep decks on the extracted core. A shorter threshold device XM12, 3.6 um in place of 4 um, cleared sample 20 (XU at 0.14 V) but cost 12 mV on the full load step at ff_hot and 200 pF (1.0715 V to 1.0596 V). At 3.8 um it cleared sample 20 (XU at 0.20 V) for 5.5 mV (1.0659 V). A third 1 pF unit on DB won the step back (1.0703 V), but the late bench then read 1.428 V at ff_hot with IBIAS 30 us late, since the diode must charge the larger capacitor while VIN ramps with no bias (signoff run, late bench), and it was removed. Kept: XM12 at 3.8 um, a threshold about 1.24 times the copy at rest, and the gate sink XM15 widened from 7 um to 9 um, about 26 uA at 90 mV under, which brings the step at 200 pF back to 1.0712 V. The rest rows then read at most 3.9 nA of gate sink, 11.7 nA of tail boost and 0.27 uA of clamp over 30 samples at every corner (signoff run, rest bench); section 18 gives them on this revision.
+
+The higher threshold showed in one start-up case. At ff_hot, 50 uA and 200 pF, VOUT dips to 1.1636 V at 10.44 us, where the supply ramp stops, 0.4 mV below the 3 % window, so startup_time reads 10.5 us where the other cases read 3.7 us to 6.5 us (signoff run, startup bench; the dip from a scratch run of the same deck with a minimum measurement, made with XM12 at 3.8 um before XM15 was widened). Before XM12 was shortened, every case read 6.5 us or less, and with the changes of section 18 the case reads 3.76 us again (signoff run, startup bench).
+
+## 18. Full load step at ss, 125 C and 2.5 V over mismatch
+
+With the changes of section 17, the corner crossings put the full load step's lowest VOUT at 1.0574 V at ss_hot_low (ss, 125 C, 2.5 V) and 0 pF (make crossings), and 30 mismatch samples there reached 1.0501 V (`signoff sim build/crossings/crossings.toml fullstep --corner ss_hot_low --at cload=0 --samples 30`), 0.1 mV inside the limit. Scratch runs of the same deck with the extracted capacitors deleted gave 1.0720 V with none and 1.0668 V without XU's 24 fF alone: the under detector still lost most of its time charging XU to threshold.
+
+The charge comes from the copy XM11, less the threshold XM12. Both were doubled, XM11 to two 8 um units and XM12 to 16 um at 3.8 um, so that the ratio at rest, and with it the window, stays as it was while a fast VOUT fall drives twice the excess current into XU. The outputs scale with that excess, so the gate sink XM15 and the tail boost XM14 were cut to hold their currents near where they were. Scratch runs of the fullstep deck on the extracted core, at ss_hot_low and 0 pF, ff_hot and 200 pF, and ff_hot and 0 pF:
+
+| Change                                      | ss_hot_low, 0 pF | ff_hot, 200 pF | ff_hot, 0 pF |
+|---------------------------------------------|------------------|----------------|--------------|
+| section 17 (XM15 9 um, XM14 12 um)          | 1.0574 V         | 1.0712 V       | 1.0663 V     |
+| copy and threshold doubled                  | 1.0655 V         | 1.0775 V       | 1.0740 V     |
+| and XM15 at 5 um                            | 1.0634 V         | 1.0804 V       | 1.0715 V     |
+| and XM14 at 6 um (kept)                     | 1.0670 V         | 1.0806 V       | 1.0741 V     |
+| and no tail boost                           | 1.0267 V         | 1.0551 V       | 1.0574 V     |
+
+The cost is quiescent current: the doubled copy and threshold carry about 3.6 uA more at rest, and the quiescent row reads 42.9 uA at tt in place of 39.3 uA (signoff run, iq bench), against 50 uA. The step's lowest VOUT now reads 1.074 V at ff_hot and 0 pF (signoff run, fullstep bench) and 1.0663 V at ss_hot_low and 0 pF, where 30 mismatch samples stay between 1.0591 V and 1.0708 V (the same signoff sim command as above). runs/crossings.txt gives the other crossings. The rest rows read at most 2.0 nA of gate sink, 8.8 nA of tail boost and 0.23 uA of clamp over 30 samples at every corner (signoff run, rest bench).
+
+## 19. Operating point lost at ss_cold with bcs passives
+
+The crossings run on the extracted core found no operating point for the supply-step bench at ss_cold_bcs and 10 mA, at both 0 pF and 200 pF: gmin and source stepping failed at 2.5 V near dropout (make crossings). The decks set optran with a zero step, which leaves ngspice's transient fallback out. The supply-step deck now sets a 100 ns step: when the stepping fails, ngspice holds the sources for 10 us and starts from where the circuit has settled, and the deck's vout_pre shows the settled VOUT. In a scratch run at that corner, 10 mA and 0 pF, made before the changes of section 18, vout_pre read 1.1953 V and the steps stayed between 1.162 V and 1.232 V.
+
+## 20. Release peak at ss_cold with bcs passives over mismatch (open)
+
+At the ss_cold_bcs crossing and 200 pF, the full load step's highest VOUT reads 1.3016 V (make crossings), and over 30 mismatch samples it spreads from 1.2702 V to 1.3225 V, with sample 8 above the 1.32 V limit (`signoff sim build/crossings/crossings.toml fullstep --corner ss_cold_bcs --at cload=200p --samples 30`). The peak comes at 32.015 us, where the load's release edge ends and the pass device must leave the last decade of its current; the clamp's gate XO stood at 0.67 V (scratch run of sample 8's deck). The three signed-off corners are not affected: fullstep_high reads 1.289 V at worst.
+
+One change was tried. Doubling the over detector's copy XM6 and threshold XM7, as section 18 did for the under side, brought sample 8 to 1.2601 V and the step's highest VOUT at ff_hot and 0 pF from 1.2887 V to 1.2628 V in scratch runs on the extracted core. In a signoff run of the rows with that change drawn, the stretch row vout_2v3 read 2.255 V at ff_hot and 2.3 V (the dc bench's operating point with the loop lost), the quiescent current rose to 46.3 uA, and sample 18 at ss_cold, 50 uA and 3.6 V had the under detector on at rest, with 564 nA of gate sink and 417 nA of tail boost (the extracted netlist's device count sets the mismatch draws, so the samples differ from those of this revision). The change was reverted, and the release peak at this crossing stays open.
+
+The last point stands for this revision too: the under detector's window at ss_cold has a thin margin against the amplifier's offset, which at ss_cold, 50 uA and 3.6 V puts VFB 1.7 mV below VREF on average with a spread of 2.7 mV (one sigma, 30 samples of the run in section 17), and whether one of 30 samples lands outside it depends on the draws. On this revision's draws the rest rows hold at every corner (section 18).
