@@ -84,7 +84,7 @@ The table below lists the minor findings.
      - phase_margin and psrr_10k rows.
    * - M9
      - PSRR at 1 MHz reaches only a few dB.
-     - No fix. The stretch row is printed unmet: 4.9 dB at ss_cold on the first circuit, 7.28 dB at ff_hot on the repaired schematic and 7.25 dB with the extracted core (design notes, section 13).
+     - No fix. The stretch row is printed unmet: 4.9 dB at ss_cold on the first circuit, 7.28 dB at ff_hot on the repaired schematic and 7.27 dB with the extracted core (design notes, section 13).
      - psrr_1meg stretch row.
    * - M10
      - The CI run count left out the faults and the analog configuration.

@@ -66,7 +66,7 @@ With the threshold at 1.2 times the copy at rest, the detectors were also checke
 
 ## 13. PSRR at 1 MHz
 
-The stretch row read 4.9 dB at ss_cold on the first circuit. With the supply feedforward it read 7.6 dB, and with the transient boost it read 7.28 dB at ff_hot, 8.37 dB at tt and 8.66 dB at ss_cold on the schematic (psrr bench). With the extracted core it reads 7.25 dB at ff_hot (signoff run). The psrr bench is a small-signal run, in which the boost's detectors stay inside their window, so the small change from 7.6 dB comes from the parts that act in small signal: the larger minimum pull-up, the held bleed and the capacitor across the pass device. Which of them moved it was not run separately. The row stays unmet.
+The stretch row read 4.9 dB at ss_cold on the first circuit. With the supply feedforward it read 7.6 dB, and with the transient boost it read 7.28 dB at ff_hot, 8.37 dB at tt and 8.66 dB at ss_cold on the schematic (psrr bench). With the extracted core it reads 7.27 dB at ff_hot (signoff run). The psrr bench is a small-signal run, in which the boost's detectors stay inside their window, so the small change from 7.6 dB comes from the parts that act in small signal: the larger minimum pull-up, the held bleed and the capacitor across the pass device. Which of them moved it was not run separately. The row stays unmet.
 
 ## 14. VOUT below ground when VREF arrives late
 
