@@ -33,7 +33,8 @@ XDUT   vin   0     vref  ibias vout  kusadaptldo
 .control
 * At 10 mA and 2.5 V, near dropout at ss_cold with bcs passives, gmin and
 * source stepping find no operating point; ngspice's transient fallback then
-* holds the sources for 10 us. vout_pre shows whether it settled.
+* holds the sources for 10 us. An unsettled start would show at 10 us, which
+* vout_max and vout_min, the rows' figures, include.
 optran 1 1 1 100n 10u 0
 
 tran 10n 60u 0 10n

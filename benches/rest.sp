@@ -31,7 +31,10 @@ XDUT   vin   0     vref  ibias vout  kusadaptldo
 * The extracted core has no device names, so each output device of the boost
 * is read through a replica of its size on its gate net. A gate draws no DC
 * current, so the replicas leave the operating point alone. Their drains sit
-* near the nodes that the real devices drive, in saturation either way.
+* near the nodes that the real devices drive, in saturation either way. Under
+* mismatch each replica takes its own draw, so it reads the current of a
+* device of that size at the gate net's voltage, not the real device's own;
+* a detector left on at rest raises its gate net, and the replica with it.
 
 VRCL   rcl   0     1.2
 VRTL   rtl   0     0.5

@@ -217,7 +217,7 @@ The changed netlists (supply feedforward, transient boost, adaptive bias, amplif
 7. Extraction of the drawn core
 ===============================
 
-The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measured with its extraction, capacitance only, and the schematic pass device and divider. The table below lists what the extraction and the wider mismatch runs that came with it showed, with the change made and the run that covers each on this revision. The design notes (sections 15 to 19) give the scratch runs behind each.
+The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measured with its extraction, capacitance only, and the schematic pass device and divider. The table below lists what the extraction and the wider mismatch runs that came with it showed, with the change made and the run that covers each on this revision. The design notes (sections 15 to 21) give the scratch runs behind each.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 kusadaptldo is a capacitor-less low-dropout regulator hard macro on IHP SG13G2. It supplies 1.2 V at 50 uA to 10 mA to the sg13_lv readout domain of a sensor chip, from a 2.5 V to 3.6 V supply, over -40 C to 125 C, with 0 pF to 200 pF on its output and no external capacitor. Every device is an sg13_hv transistor or a kit passive.
 
-The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 43 uA (iq bench, tt). A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A class-AB sensor on a 5 pF capacitor pushes about Cc x dVIN/dt into or out of the amplifier output, so the pass gate follows supply steps in both directions and VOUT does not overshoot at power-up. A replica of the error pair watches VFB. Outside a window of about 10 mV it raises the amplifier's tail, and it either clamps VOUT or pulls the pass gate down, so a load step from 50 uA to 10 mA or back with 1 us edges keeps VOUT between 1.07 V and 1.29 V at every corner (fullstep bench, extracted core). Inside the window it carries only its bias, so the loop's small-signal response is that of the amplifier. A bleed of 2 % of the load, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
+The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 43 uA (iq bench, tt). A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A class-AB sensor on a 5 pF capacitor pushes about Cc x dVIN/dt into or out of the amplifier output, so the pass gate follows supply steps in both directions and VOUT does not overshoot at power-up. A replica of the error pair watches VFB. Outside a window of 15 mV to 31 mV at VFB, by corner (boost_block bench, runs/crossings.txt), it raises the amplifier's tail, and it either clamps VOUT or pulls the pass gate down, so a load step from 50 uA to 10 mA or back with 1 us edges keeps VOUT between 1.07 V and 1.29 V at every corner (fullstep bench, extracted core). Inside the window it carries only its bias, so the loop's small-signal response is that of the amplifier. A bleed of 2 % of the load, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
 
 ## 1. Block diagram
 
@@ -99,7 +99,7 @@ Rows of the project's own guard the transients between the specification's rows,
 
 At 10 mA the macro draws 325 uA to 414 uA from VIN beyond the load, over the three corners, 2.5 V and 3.6 V and 30 mismatch samples (rest bench), and the held bleed, twenty sense currents, takes about 200 uA of it. Supply dips below 2.5 V are outside the specified range and are not covered. A dip from 3.3 V to 1.6 V and back at 1 V/us lets VOUT reach about 1.33 V at ss_cold on the way back, because the loop winds up in dropout (design review, finding B5; run on the schematic before the core was drawn).
 
-The first extraction moved the loop's margin from 60.9 deg to 56.6 deg and the full load step's lowest VOUT from 1.072 V to 1.061 V. After changes to the layout and the transient boost they read 58.4 deg and 1.074 V, and the quiescent current rose from 39.3 uA to 42.9 uA; the design notes (sections 16 to 20) and the design review (section 7) give the causes and the changes. Two findings stay open there (E9 and E10): at the ss_cold_bcs crossing with 200 pF the release peak reaches 1.3225 V in one of 30 mismatch samples, above the 1.32 V limit, and the under detector's window at ss_cold has a thin margin against the amplifier's offset.
+The first extraction moved the loop's margin from 60.9 deg to 56.6 deg and the full load step's lowest VOUT from 1.072 V to 1.061 V. After changes to the layout and the transient boost they read 58.4 deg and 1.074 V, and the quiescent current rose from 39.3 uA to 42.9 uA; the design notes (sections 16 to 21) and the design review (section 7) give the causes and the changes. Two findings stay open there (E9 and E10): at the ss_cold_bcs crossing with 200 pF the release peak reaches 1.3225 V in one of 30 mismatch samples, above the 1.32 V limit, and the under detector's window at ss_cold has a thin margin against the amplifier's offset.
 
 The crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt) and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt) are run outside CI and committed, both with the extracted core. At the crossings the supply steps stay between 1.091 V and 1.302 V (ss_hot_low, 50 uA, 0 pF) and the load step between 1.066 V (ss_hot_low, 0 pF) and 1.302 V (ss_cold_bcs, 200 pF). Over 30 mismatch samples at those crossings (`signoff sim build/crossings/crossings.toml BENCH --corner C --at ... --samples 30`, not recorded in runs/) the supply steps stay between 1.0834 V and 1.3053 V and the load step's lowest VOUT between 1.0591 V and 1.0708 V, while its highest VOUT at ss_cold_bcs reaches 1.3225 V in one sample, the open finding above. At each row's worst case, 30 samples keep every row met: the phase margin at least 57.7 deg, the load step between 1.0668 V and 1.2953 V and the supply steps between 1.0966 V and 1.2878 V (runs/mismatch.txt).
 

@@ -129,3 +129,9 @@ At the ss_cold_bcs crossing and 200 pF, the full load step's highest VOUT reads 
 One change was tried. Doubling the over detector's copy XM6 and threshold XM7, as section 18 did for the under side, brought sample 8 to 1.2601 V and the step's highest VOUT at ff_hot and 0 pF from 1.2887 V to 1.2628 V in scratch runs on the extracted core. In a signoff run of the rows with that change drawn, the stretch row vout_2v3 read 2.255 V at ff_hot and 2.3 V (the dc bench's operating point with the loop lost), the quiescent current rose to 46.3 uA, and sample 18 at ss_cold, 50 uA and 3.6 V had the under detector on at rest, with 564 nA of gate sink and 417 nA of tail boost (the extracted netlist's device count sets the mismatch draws, so the samples differ from those of this revision). The change was reverted, and the release peak at this crossing stays open.
 
 The last point stands for this revision too: the under detector's window at ss_cold has a thin margin against the amplifier's offset, which at ss_cold, 50 uA and 3.6 V puts VFB 1.7 mV below VREF on average with a spread of 2.7 mV (one sigma, 30 samples of the run in section 17), and whether one of 30 samples lands outside it depends on the draws. On this revision's draws the rest rows hold at every corner (section 18).
+
+## 21. Benches and records that the extraction broke
+
+The rest bench read the boost's output currents by device name, and the extracted core has none, so its figures could not be taken. It now reads each output device through a replica of its size on the same gate net, in the bench, with its drain on a fixed source near the node that the real device drives (benches/rest.sp). Under mismatch each replica takes its own draw, so it reads a device of that size at the node's gate voltage rather than the real device; a detector on at rest raises the gate net, and every replica with it.
+
+tcl/crossings.tcl wrote its generated configuration without the project's cell table, so its six crossing corners ran on the schematic core, while its header named the extracted core; signoff sim's closing line, which lists the schematic cells, showed it. The script now copies the cell table too, and runs/crossings.txt was run again, with only the pass device and the divider schematic.
