@@ -8,7 +8,7 @@ CORNER ?= tt
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim check test signoff layout picture review crossings mismatch clean
+.PHONY: all sim check test signoff layout picture model records review crossings mismatch clean
 
 # whole circuit at the typical corner
 all:
@@ -27,6 +27,15 @@ layout:
 # layout picture for the documents
 picture: layout
 	$(PYTHON) layout/picture.py build/gds/ldo_core.gds doc/ldo_core_layout.png
+
+# Verilog-A model, written to build/kusadaptldo.osdi
+model:
+	mkdir -p build
+	openvaf model/kusadaptldo.va -o build/kusadaptldo.osdi
+
+# long load profiles on the model fitted at each corner, written to runs/load_profile.txt
+records: layout
+	tclsh tcl/records.tcl
 
 # measurement tests, then every configuration's sign-off
 check: layout

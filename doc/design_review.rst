@@ -278,3 +278,33 @@ The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measu
      - medium
      - Open. On this revision's draws the rest rows hold at every corner. A wider window costs the load step's floor (design notes, sections 17 and 18).
      - rest_gate_sink, rest_tail_boost rows.
+
+8. The model and its agreement
+==============================
+
+The Verilog-A model (model/kusadaptldo.va) is fitted at each corner by the model bench from runs of the extracted core, the schematic pass device and the schematic divider, and its 1 mA to 5 mA load step is compared with the same step on the transistors with the extracted core. The model's undershoot agrees within 3.2 % at tt, 10.5 % at ss_cold and 4.7 % at ff_hot, against 20 % (signoff run, model bench). The table below lists what the model leaves out or takes from sizes, and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - The transient boost's window and gains are not fitted. The extracted core has no device names, so its detector currents cannot be read in a block run without editing the netlist.
+     - low
+     - The model takes the window, clamp and gate sink from the boost_block bench at tt and the tail boosts from the output devices' sizes. In the 1 mA to 5 mA step the under detector's gate sink peaks at 0.85 uA and its tail boost at 0.46 uA at ff_hot (scratch run of the loadstep deck with ammeters added to the extracted netlist), so they do not set the row's undershoot. On the full-range step the model's lowest VOUT reads 1.0894 V at ff_hot and 0 pF (runs/load_profile.txt) against 1.074 V on the transistors (fullstep bench), 15 mV short.
+     - model_undershoot row; runs/load_profile.txt against the fullstep_low row.
+   * - M2
+     - The supply feedforward is not modelled.
+     - low
+     - The model's records hold VIN fixed, and the supply rows run on the transistors only.
+     - Not run on the model.
+   * - M3
+     - A slip in the sense mirror moves the pass-gate pole but hardly the load step: with the pull-up reference at half its units, the undershoot at ss_cold moved from 22.1 mV to 21.2 mV on the transistors, and the agreement stayed at 7.0 %.
+     - medium
+     - The model bench prints the fitted pass-gate pole at 10 mA, and an own row holds it at 25 MHz or more, ten times the main loop's crossing at 10 mA.
+     - pg_pole_10m row (own): 31.2 MHz at ff_hot. The planted fault sense_mirror_halved reads 20.3 MHz to 24.7 MHz and is caught (signoff run).

@@ -56,7 +56,7 @@ Each block is one hand-written SPICE subcircuit in spice/, with the reason for e
 
 ## 4. Results
 
-The table below gives the worst figure of each row of the specification over the three corners (tt at 3.3 V and 27 C, ss_cold at 2.5 V and -40 C with wcs passives, ff_hot at 3.6 V and 125 C with bcs passives) and the conditions that each row names. Every figure comes from `signoff run signoff/kusadaptldo.toml` on this revision. The core is simulated as its extraction from the drawn layout (capacitance only, `make layout`), with the pass device and the divider schematic and their estimated wire loads; the source column says where a figure comes from a block's schematic instead. signoff prints such a row as "met on the schematic", since the pass device and the divider are not drawn. None comes from the model yet. The core_function row of signoff/ldo_core.toml, the core's function with its extraction, reads 0.29 % at ss_cold against 3 % (`signoff run signoff/ldo_core.toml`).
+The table below gives the worst figure of each row of the specification over the three corners (tt at 3.3 V and 27 C, ss_cold at 2.5 V and -40 C with wcs passives, ff_hot at 3.6 V and 125 C with bcs passives) and the conditions that each row names. Every figure comes from `signoff run signoff/kusadaptldo.toml` on this revision. The core is simulated as its extraction from the drawn layout (capacitance only, `make layout`), with the pass device and the divider schematic and their estimated wire loads; the source column says where a figure comes from a block's schematic instead. signoff prints such a row as "met on the schematic", since the pass device and the divider are not drawn. The model_undershoot row compares the Verilog-A model with the transistors (section 6). The core_function row of signoff/ldo_core.toml, the core's function with its extraction, reads 0.29 % at ss_cold against 3 % (`signoff run signoff/ldo_core.toml`).
 
 | Row                 | Limit              | Worst figure  | Where                               | Source         |
 |---------------------|--------------------|---------------|-------------------------------------|----------------|
@@ -74,9 +74,9 @@ The table below gives the worst figure of each row of the specification over the
 | quiescent           | at most 50 uA      | 42.9 uA       | tt                                  | extracted core |
 | psrr_1meg (stretch) | at least 20 dB     | 7.3 dB, unmet | ff_hot                              | extracted core |
 | vout_2v3 (stretch)  | 1.164 V to 1.236 V | 1.1958 V      | ss_cold, 2.3 V                      | extracted core |
-| model_undershoot    | at most 20 %       | not measured  | the model is not built yet          | none           |
+| model_undershoot    | at most 20 %       | 10.5 %        | ss_cold                             | model against extracted core |
 
-Rows of the project's own guard the transients between the specification's rows, from the same run. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us. The linestep bench steps VIN from 2.5 V to 3.6 V, back and up again with 1.1 us edges, at 50 uA, 1 mA and 10 mA with 0 pF and 200 pF. The fullstep bench steps the load from 50 uA to 10 mA and back with 1 us edges, at 0 pF and 200 pF. The late bench holds IBIAS or VREF off for 30 us after the supply ramp, at 50 uA and 10 mA. The boost_block bench sweeps VFB about VREF over 30 mismatch samples, and the rest bench reads the boost's outputs and the ground current at the closed loop's operating point over 30 samples, both at each corner.
+Rows of the project's own guard the transients between the specification's rows, from the same run. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us. The linestep bench steps VIN from 2.5 V to 3.6 V, back and up again with 1.1 us edges, at 50 uA, 1 mA and 10 mA with 0 pF and 200 pF. The fullstep bench steps the load from 50 uA to 10 mA and back with 1 us edges, at 0 pF and 200 pF. The late bench holds IBIAS or VREF off for 30 us after the supply ramp, at 50 uA and 10 mA. The boost_block bench sweeps VFB about VREF over 30 mismatch samples, and the rest bench reads the boost's outputs and the ground current at the closed loop's operating point over 30 samples, both at each corner. The model bench takes the pass-gate pole at 10 mA from the follower's transconductance in its runs of the extracted core and the gate's capacitance at 1 mA. The pole must stay ten times above the main loop's 0 dB crossing at 10 mA, which is 2.3 MHz at most (loop bench).
 
 | Own row          | Limit           | Worst figure | Where                                  | Source                   |
 |------------------|-----------------|--------------|----------------------------------------|--------------------------|
@@ -96,6 +96,7 @@ Rows of the project's own guard the transients between the specification's rows,
 | rest_gate_sink   | at most 50 nA   | 2.0 nA       | ff_hot, 50 uA, 3.6 V, 30 samples       | extracted core           |
 | rest_tail_boost  | at most 50 nA   | 8.8 nA       | ff_hot, 50 uA, 3.6 V, 30 samples       | extracted core           |
 | rest_clamp       | at most 2 uA    | 0.23 uA      | ff_hot, 50 uA, 3.6 V, 30 samples       | extracted core           |
+| pg_pole_10m      | at least 25 MHz | 31.2 MHz     | ff_hot                                 | extracted core, model fit |
 
 At 10 mA the macro draws 325 uA to 414 uA from VIN beyond the load, over the three corners, 2.5 V and 3.6 V and 30 mismatch samples (rest bench), and the held bleed, twenty sense currents, takes about 200 uA of it. Supply dips below 2.5 V are outside the specified range and are not covered. A dip from 3.3 V to 1.6 V and back at 1 V/us lets VOUT reach about 1.33 V at ss_cold on the way back, because the loop winds up in dropout (design review, finding B5; run on the schematic before the core was drawn).
 
@@ -115,36 +116,57 @@ The picture below is rendered from build/gds/ldo_core.gds by layout/picture.py (
 
 ![Layout of the core](doc/ldo_core_layout.png)
 
-## 6. Usage
+## 6. Model
 
-The tools below must be on the path: ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcllib, GNU make, Magic, netgen and KLayout, a Python with KLayout's module (PYTHON, or PYTHON_EXE, or python3), and `signoff`, the project's sign-off command, which the project needs and does not provide. The IHP SG13G2 kit must be under PDK_ROOT. .ci/run installs what is missing.
+model/kusadaptldo.va is a Verilog-A model of the macro with its five ports, compiled by OpenVAF (`make model`, build/kusadaptldo.osdi). It is written in continuous time only. Its equations are those of the circuit: the pass device as an EKV current, the divider, the error amplifier as a tanh-limited transconductance with its output conductance, Miller capacitor and nulling resistor, the buffer as a pull-up against a follower that sinks exponentially, and the load tracking, which adds to the amplifier's gm and output conductance, the follower's transconductance, the pull-up, the core's supply current and the held bleed in proportion to the pass current after a lag of about 15 ns. The transient boost's window detectors are in the model with values from the boost_block bench at tt and the output devices' sizes, not fitted. The supply feedforward is left out, so the model does not give supply rejection or supply steps.
+
+The model bench (`tclsh tcl/model_bench.tcl`, a command bench of signoff/kusadaptldo.toml) fits the parameters at each corner from ngspice runs of the extracted core, the pass device and the divider in model/. The pass device is swept in VSG with VOUT held at 1.2 V, which gives the EKV fit (worst current error 1.8 % from 50 uA to 10 mA at tt) and the gate's capacitances. The core is run at six loads from 50 uA to 10 mA with PG held at the pass device's VSG for that load and VFB servoed. Those runs give the amplifier's gain and pole from VFB to EAO, the follower's transconductance into the held gate, the core's own admittance at PG, the Miller divider from VOUT to EAO, the pull-up with the follower turned off, and the core's supply and output currents. The amplifier's, the buffer's and the supply currents' parameters are straight lines in the pass current, fitted over the six loads, and the follower's level shift goes with its square root. The Miller capacitor takes the design's 9.6 pF, and the fit scales the amplifier's gm with it, since only their ratio enters the loop. The bench then runs the locked row's 1 mA to 5 mA load step (2 us edges, 3.3 V, 200 pF) on the model and on the transistors with the extracted core, and prints both undershoots and their difference. Its fit and measurements are in tcl/model.tcl, which the tcltest cases in tests/model.test cover.
+
+The table below gives the agreement at each corner (signoff run, model bench).
+
+| Corner  | Undershoot, transistors | Undershoot, model | Error  |
+|---------|-------------------------|-------------------|--------|
+| tt      | 25.44 mV                | 26.25 mV          | 3.2 %  |
+| ss_cold | 22.12 mV                | 24.45 mV          | 10.5 % |
+| ff_hot  | 32.41 mV                | 30.90 mV          | 4.7 %  |
+
+The fitted model's quiescent current at a 50 uA load reads 43.9 uA at tt (model bench), against 42.9 uA on the transistors (iq bench).
+
+`make records` fits the model at each corner with the same bench and runs two 11 ms load profiles on it at the corner's supply and temperature, with 0 pF and 200 pF: ten 10 mA bursts of 200 us from a 50 uA idle, one every 1 ms with 1 us edges, and a sweep from 50 uA to 10 mA in 5 ms and back. runs/load_profile.txt records each run's peak, lowest VOUT, time-averaged error and time outside 1.2 V +-3 %. In the bursts the model stays between 1.0894 V and 1.3042 V (both at ff_hot, 0 pF), and leaves the +-3 % window for 19 us to 25 us in all over the ten bursts, about 1 us at each edge. The sweep stays inside the window at every corner. On the same edges the transistors reach 1.074 V at ff_hot and 0 pF (fullstep bench), so the model's boost, taken from the boost_block bench and not fitted, reads the full-range step's undershoot about 15 mV short.
+
+## 7. Usage
+
+The tools below must be on the path: ngspice 45 with the kit's OSDI models, OpenVAF, tclsh 8.6 with tcllib, GNU make, Magic, netgen and KLayout, a Python with KLayout's module (PYTHON, or PYTHON_EXE, or python3), and `signoff`, the project's sign-off command, which the project needs and does not provide. The IHP SG13G2 kit must be under PDK_ROOT. .ci/run installs what is missing from Debian, and stops with a message when OpenVAF, which Debian does not package, or signoff is missing.
 
 ```
 make                                    # every bench of the whole circuit at tt
 make sim BENCH=loop CORNER=ss_cold      # one bench at one corner
 make layout                             # the drawn core, written to build/gds/ldo_core.gds
 make picture                            # the layout picture, doc/ldo_core_layout.png
+make model                              # the Verilog-A model, compiled to build/kusadaptldo.osdi
+make records                            # long load profiles on the fitted model, written to runs/load_profile.txt
 make check                              # the layout, the measurement tests, then signoff run on each configuration
 make review                             # design-review runs, written to runs/review.txt
 make crossings                          # block benches, supply and load steps at the crossings, written to runs/crossings.txt
 make mismatch                           # 30 mismatch samples at each row's worst case, written to runs/mismatch.txt
 ```
 
-`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the loop-gain measurement, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each configuration carries a planted fault, a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off.
+`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain measurement and the model's measurements, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. On this revision both configurations end in SIGNOFF PASS. The stretch row psrr_1meg is printed unmet, and signoff/pending still lists the parts of the specification that no row of signoff judges and that are not built, such as the datasheet.
 
-## 7. Checks not written here
+## 8. Checks not written here
 
 The specification asks for a script of the project's own that measures two of the kit's rules, the substrate-tie distance of LU.b and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). That script is not written. signoff's DRC runs the kit's KLayout decks, which hold both rules, and the project writes no second copy of a check that signoff makes. The item stands in signoff/pending.
 
-## 8. Repository
+## 9. Repository
 
 | Folder      | Contents                                                               |
 |-------------|------------------------------------------------------------------------|
 | spice/      | the blocks, the core and the top level                                 |
 | layout/     | the core's Magic script, the resistor-layer and picture scripts     |
 | benches/    | one ngspice deck per bench, and one per block with its next stage as load |
-| tcl/        | the loop-gain measurement and the scripts behind the make targets      |
+| model/      | the Verilog-A model and the decks of its fit, load step and load profiles |
+| tcl/        | the raw-file reader, the loop-gain and model measurements, and the scripts behind the make targets |
 | tests/      | tcltest cases, with inputs written here in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/    | the configuration, the locked limits and the pending list              |
 | doc/        | the design review table, the design notes and the layout picture       |
-| runs/       | recorded results of runs outside CI, and the corner crossings          |
+| runs/       | recorded results of runs outside CI: the corner crossings, mismatch, review runs and the model's load profiles |

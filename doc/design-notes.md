@@ -135,3 +135,15 @@ The last point stands for this revision too: the under detector's window at ss_c
 The rest bench read the boost's output currents by device name, and the extracted core has none, so its figures could not be taken. It now reads each output device through a replica of its size on the same gate net, in the bench, with its drain on a fixed source near the node that the real device drives (benches/rest.sp). Under mismatch each replica takes its own draw, so it reads a device of that size at the node's gate voltage rather than the real device; a detector on at rest raises the gate net, and every replica with it.
 
 tcl/crossings.tcl wrote its generated configuration without the project's cell table, so its six crossing corners ran on the schematic core, while its header named the extracted core; signoff sim's closing line, which lists the schematic cells, showed it. The script now copies the cell table too, and runs/crossings.txt was run again, with only the pass device and the divider schematic.
+
+## 22. The model's fit
+
+The core's block runs hold PG at the pass device's VSG for each load and move VFB until the core's PG pin carries no current, so the follower sinks exactly the pull-up and EAO sits where the closed loop puts it. The first servo fed VFB through 1 GOhm into 1 F, as the block benches do. It left VFB 15 mV below the servo's output at tt (1.0983 V against 1.1137 V), so about 15 pA flowed out of VFB's node through that resistor, and the PG pin kept 227 nA. A 1e9 H inductor in place of the resistor holds the servo's level at DC and still opens it for AC, and the pin now carries 28 nA (model/core_fit.sp).
+
+The first model would not find an operating point: the follower's level shift went with the square root of the tracked current, whose slope is infinite at zero current, and ngspice's Newton steps produced NaN from the first iteration. The root now takes the current plus 10 nA. With that, source stepping still met a singular PG node when both the pull-up and the follower were off in an early iterate, and 1 nS from PG to VIN removed it. The operating point still depended on the card: with the boost's values taken from the boost_block bench and the Miller capacitor at 9.6 pF, gmin and source stepping failed from a zero start at ss_cold, where they had passed before (make records). Smoothing the clip of the tracked current did not help. The model's decks now keep ngspice's transient fallback, which ramps the sources over 10 us, while the transistors' step keeps it out as the loadstep bench does (model/step.sp).
+
+The pass device's gate capacitances first came out negative, because the VSG source's AC drive moves the gate down, so both the gate and the drain currents lag by the capacitances. The bench now reads them with that sign (tcl/model_bench.tcl).
+
+The transient boost is not fitted. In a scratch run of the loadstep deck at ff_hot, with ammeters added on the drains of the extracted netlist's detector outputs, the under detector's gate sink peaked at 0.85 uA and its tail boost at 0.46 uA during the 1 mA to 5 mA step, and the over detector's clamp at 3.4 uA on the release. The follower sinks tens of microamperes there, so the model takes the window, the clamp and the gate sink from the boost_block bench at tt (runs/crossings.txt) and the tail boosts from the output devices' sizes.
+
+The first fault for the model, the sense mirror's pull-up reference at half its units, moved the undershoot at ss_cold from 22.1 mV to 21.2 mV on the transistors and left the agreement at 7.0 % (signoff sim of the patched copy, model bench). The fit read the pull-up's tracking as 2.8 uA/mA in place of 5.5 uA/mA and the pass-gate pole at 10 mA, from the follower's transconductance measured at that load, as 24.0 MHz in place of 35.1 MHz. Read from the fitted line, as the row reads it, the fault gives 20.3 MHz to 24.7 MHz over the corners (signoff run). The fault's row is therefore the pole at 10 mA (pg_pole_10m), not the agreement.
