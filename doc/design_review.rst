@@ -282,7 +282,7 @@ The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measu
 8. The model and its agreement
 ==============================
 
-The Verilog-A model (model/kusadaptldo.va) is fitted at each corner by the model bench from runs of the extracted core, the schematic pass device and the schematic divider, and its 1 mA to 5 mA load step is compared with the same step on the transistors with the extracted core. The model's undershoot agrees within 3.2 % at tt, 10.5 % at ss_cold and 4.7 % at ff_hot, against 20 % (signoff run, model bench). The table below lists what the model leaves out or takes from sizes, and what covers each.
+The Verilog-A model (model/kusadaptldo.va) is fitted at each corner by the model bench from runs of the extracted core, the schematic pass device and the schematic divider, and its 1 mA to 5 mA load step is compared with the same step on the transistors with the extracted core. The model's undershoot agrees within 3.2 % at tt, 9.3 % at ss_cold and 4.7 % at ff_hot, against 20 % (signoff run, model bench). The table below lists what the model leaves out or takes from sizes, and what covers each.
 
 .. list-table::
    :header-rows: 1

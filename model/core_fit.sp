@@ -7,7 +7,7 @@
 
 
 * supply, with the core's own pin current apart
-VIN    vin   0     {vdd}
+VIN    vin   0     @SUPPLY@
 VINC   vin   vinc  0
 
 * reference through the reference's own resistance
@@ -15,7 +15,7 @@ VREFS  vrefs 0     1.1
 RREF   vrefs vref  20k
 
 * bias from a PMOS mirror on its own supply
-VBIAS  vbias 0     {vdd}
+VBIAS  vbias 0     @SUPPLY@
 XMB1   pb    pb    vbias vbias sg13_hv_pmos  w=4u  l=4u  ng=1
 XMB2   ibias pb    vbias vbias sg13_hv_pmos  w=4u  l=4u  ng=1
 IREF   pb    0     2u

@@ -6,7 +6,7 @@
 .include @NETLIST@
 
 * supply and held output
-VIN    vin   0     {vdd}
+VIN    vin   0     @SUPPLY@
 VOUTS  vout  0     1.2
 VDRN   vd    vout  0
 

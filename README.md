@@ -74,7 +74,7 @@ The table below gives the worst figure of each row of the specification over the
 | quiescent           | at most 50 uA      | 42.9 uA       | tt                                  | extracted core |
 | psrr_1meg (stretch) | at least 20 dB     | 7.3 dB, unmet | ff_hot                              | extracted core |
 | vout_2v3 (stretch)  | 1.164 V to 1.236 V | 1.1958 V      | ss_cold, 2.3 V                      | extracted core |
-| model_undershoot    | at most 20 %       | 10.5 %        | ss_cold                             | model against extracted core |
+| model_undershoot    | at most 20 %       | 9.3 %         | ss_cold                             | model against extracted core |
 
 Rows of the project's own guard the transients between the specification's rows, from the same run. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us. The linestep bench steps VIN from 2.5 V to 3.6 V, back and up again with 1.1 us edges, at 50 uA, 1 mA and 10 mA with 0 pF and 200 pF. The fullstep bench steps the load from 50 uA to 10 mA and back with 1 us edges, at 0 pF and 200 pF. The late bench holds IBIAS or VREF off for 30 us after the supply ramp, at 50 uA and 10 mA. The boost_block bench sweeps VFB about VREF over 30 mismatch samples, and the rest bench reads the boost's outputs and the ground current at the closed loop's operating point over 30 samples, both at each corner. The model bench takes the pass-gate pole at 10 mA from the follower's transconductance in its runs of the extracted core and the gate's capacitance at 1 mA. The pole must stay ten times above the main loop's 0 dB crossing at 10 mA, which is 2.3 MHz at most (loop bench).
 
@@ -120,19 +120,19 @@ The picture below is rendered from build/gds/ldo_core.gds by layout/picture.py (
 
 model/kusadaptldo.va is a Verilog-A model of the macro with its five ports, compiled by OpenVAF (`make model`, build/kusadaptldo.osdi). It is written in continuous time only. Its equations are those of the circuit: the pass device as an EKV current, the divider, the error amplifier as a tanh-limited transconductance with its output conductance, Miller capacitor and nulling resistor, the buffer as a pull-up against a follower that sinks exponentially, and the load tracking, which adds to the amplifier's gm and output conductance, the follower's transconductance, the pull-up, the core's supply current and the held bleed in proportion to the pass current after a lag of about 15 ns. The transient boost's window detectors are in the model with values from the boost_block bench at tt and the output devices' sizes, not fitted. The supply feedforward is left out, so the model does not give supply rejection or supply steps.
 
-The model bench (`tclsh tcl/model_bench.tcl`, a command bench of signoff/kusadaptldo.toml) fits the parameters at each corner from ngspice runs of the extracted core, the pass device and the divider in model/. The pass device is swept in VSG with VOUT held at 1.2 V, which gives the EKV fit (worst current error 1.8 % from 50 uA to 10 mA at tt) and the gate's capacitances. The core is run at six loads from 50 uA to 10 mA with PG held at the pass device's VSG for that load and VFB servoed. Those runs give the amplifier's gain and pole from VFB to EAO, the follower's transconductance into the held gate, the core's own admittance at PG, the Miller divider from VOUT to EAO, the pull-up with the follower turned off, and the core's supply and output currents. The amplifier's, the buffer's and the supply currents' parameters are straight lines in the pass current, fitted over the six loads, and the follower's level shift goes with its square root. The Miller capacitor takes the design's 9.6 pF, and the fit scales the amplifier's gm with it, since only their ratio enters the loop. The bench then runs the locked row's 1 mA to 5 mA load step (2 us edges, 3.3 V, 200 pF) on the model and on the transistors with the extracted core, and prints both undershoots and their difference. Its fit and measurements are in tcl/model.tcl, which the tcltest cases in tests/model.test cover.
+The model bench (`tclsh tcl/model_bench.tcl`, a command bench of signoff/kusadaptldo.toml) fits the parameters at each corner's process and temperature from ngspice runs of the extracted core, the pass device and the divider in model/. It fits once at 3.3 V, the supply of the agreement's load step, and again at the corner's own supply where that differs (2.5 V at ss_cold, 3.6 V at ff_hot), for the pass-gate pole row and the long records. The pass device is swept in VSG with VOUT held at 1.2 V, which gives the EKV fit (worst current error 1.8 % from 50 uA to 10 mA at tt, model bench) and the gate's capacitances. The core is run at six loads from 50 uA to 10 mA with PG held at the pass device's VSG for that load and VFB servoed. Those runs give the amplifier's gain and pole from VFB to EAO, the follower's transconductance into the held gate, the core's own admittance at PG, the Miller divider from VOUT to EAO, the pull-up with the follower turned off, and the core's supply and output currents. The amplifier's, the buffer's and the supply currents' parameters are straight lines in the pass current, fitted over the six loads, and the follower's level shift goes with its square root. The Miller capacitor takes the design's 9.6 pF, and the fit scales the amplifier's gm with it, since only their ratio enters the loop. The bench then runs the locked row's 1 mA to 5 mA load step (2 us edges, 3.3 V, 200 pF) on the model and on the transistors with the extracted core, and prints both undershoots and their difference. Its fit and measurements are in tcl/model.tcl, which the tcltest cases in tests/model.test cover.
 
 The table below gives the agreement at each corner (signoff run, model bench).
 
 | Corner  | Undershoot, transistors | Undershoot, model | Error  |
 |---------|-------------------------|-------------------|--------|
 | tt      | 25.44 mV                | 26.25 mV          | 3.2 %  |
-| ss_cold | 22.12 mV                | 24.45 mV          | 10.5 % |
-| ff_hot  | 32.41 mV                | 30.90 mV          | 4.7 %  |
+| ss_cold | 22.12 mV                | 24.17 mV          | 9.3 %  |
+| ff_hot  | 32.41 mV                | 30.89 mV          | 4.7 %  |
 
 The fitted model's quiescent current at a 50 uA load reads 43.9 uA at tt (model bench), against 42.9 uA on the transistors (iq bench).
 
-`make records` fits the model at each corner with the same bench and runs two 11 ms load profiles on it at the corner's supply and temperature, with 0 pF and 200 pF: ten 10 mA bursts of 200 us from a 50 uA idle, one every 1 ms with 1 us edges, and a sweep from 50 uA to 10 mA in 5 ms and back. runs/load_profile.txt records each run's peak, lowest VOUT, time-averaged error and time outside 1.2 V +-3 %. In the bursts the model stays between 1.0894 V and 1.3042 V (both at ff_hot, 0 pF), and leaves the +-3 % window for 19 us to 25 us in all over the ten bursts, about 1 us at each edge. The sweep stays inside the window at every corner. On the same edges the transistors reach 1.074 V at ff_hot and 0 pF (fullstep bench), so the model's boost, taken from the boost_block bench and not fitted, reads the full-range step's undershoot about 15 mV short.
+`make records` fits the model at each corner and its own supply with the same bench and runs two 11 ms load profiles on it at the corner's supply and temperature, with 0 pF and 200 pF: ten 10 mA bursts of 200 us from a 50 uA idle, one every 1 ms with 1 us edges, and a sweep from 50 uA to 10 mA in 5 ms and back. runs/load_profile.txt records each run's peak, lowest VOUT, time-averaged error and time outside 1.2 V +-3 %. In the bursts the model stays between 1.0894 V and 1.3042 V (both at ff_hot, 0 pF), and leaves the +-3 % window for 19 us to 25 us in all over the ten bursts, about 1 us at each edge. The sweep stays inside the window at every corner. On the same edges the transistors reach 1.074 V at ff_hot and 0 pF (fullstep bench), so the model's boost, taken from the boost_block bench and not fitted, reads the full-range step's undershoot about 15 mV short.
 
 ## 7. Usage
 

@@ -147,3 +147,5 @@ The pass device's gate capacitances first came out negative, because the VSG sou
 The transient boost is not fitted. In a scratch run of the loadstep deck at ff_hot, with ammeters added on the drains of the extracted netlist's detector outputs, the under detector's gate sink peaked at 0.85 uA and its tail boost at 0.46 uA during the 1 mA to 5 mA step, and the over detector's clamp at 3.4 uA on the release. The follower sinks tens of microamperes there, so the model takes the window, the clamp and the gate sink from the boost_block bench at tt (runs/crossings.txt) and the tail boosts from the output devices' sizes.
 
 The first fault for the model, the sense mirror's pull-up reference at half its units, moved the undershoot at ss_cold from 22.1 mV to 21.2 mV on the transistors and left the agreement at 7.0 % (signoff sim of the patched copy, model bench). The fit read the pull-up's tracking as 2.8 uA/mA in place of 5.5 uA/mA and the pass-gate pole at 10 mA, from the follower's transconductance measured at that load, as 24.0 MHz in place of 35.1 MHz. Read from the fitted line, as the row reads it, the fault gives 20.3 MHz to 24.7 MHz over the corners (signoff run). The fault's row is therefore the pole at 10 mA (pg_pole_10m), not the agreement.
+
+The first bench fitted the model at the corner's own supply and then ran the agreement's step at 3.3 V, so at ss_cold a card fitted at 2.5 V was judged at 3.3 V and read 10.5 % (signoff run). The amplifier's output level, the mirror's headroom and the core's currents all move with VIN. The bench now fits at 3.3 V for the step, and again at the corner's own supply for the pass-gate pole row and the records. ss_cold now reads 9.3 %, and tt and ff_hot hardly move (3.2 % and 4.7 %, signoff sim of the model bench).
