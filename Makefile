@@ -5,13 +5,16 @@
 CONFIG ?= signoff/kusadaptldo.toml
 BENCH  ?= function
 CORNER ?= tt
-PYTHON ?= $(or $(PYTHON_EXE),python3)
+export PDK_ROOT ?= /opt/pdk
+
+# setup.sh leaves a venv in .venv only when PYTHON_EXE lacks KLayout's module
+PYTHON ?= $(or $(wildcard .venv/bin/python),$(PYTHON_EXE),python3)
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim check test signoff layout picture model records review crossings mismatch clean
+.PHONY: all sim check test signoff layout picture model records review crossings mismatch datasheet plots clean
 
 # whole circuit at the typical corner
-all:
+all: layout
 	tclsh tcl/typical.tcl $(CONFIG)
 
 # one bench at one corner
@@ -58,6 +61,15 @@ crossings: layout
 # mismatch samples at each row's worst case, written to runs/mismatch.txt
 mismatch: layout
 	tclsh tcl/mismatch.tcl
+
+# datasheet tables from signoff run on every configuration, written into doc/datasheet.md and README.md
+datasheet: layout
+	tclsh tcl/datasheet.tcl
+
+# datasheet plots from simulations of the whole circuit, written to doc/plots/
+plots: layout
+	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	tclsh tcl/plots.tcl
 
 clean:
 	rm -rf build

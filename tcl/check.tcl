@@ -66,6 +66,18 @@ foreach config $configs {
     }
 }
 
+# ------------------------------------------------------------------ datasheet
+# The generated tables of the datasheet and the README must be those of this
+# run, so a change to the circuit or a bench needs make datasheet.
+
+puts "\n== datasheet"
+if {[catch {exec tclsh tcl/datasheet.tcl --compare 2>@1} output]} {
+    puts $output
+    lappend failures "the datasheet's tables are not those of this run"
+} else {
+    puts $output
+}
+
 # ------------------------------------------------------------------ pending rows
 
 puts "\n== signoff/pending"

@@ -142,8 +142,8 @@ proc simout::show {values} {
 # text tables
 # ------------------------------------------------------------------------------
 
-# Rows of cells as lines, each column as wide as its widest cell.
-proc simout::columns {rows {gap 2}} {
+# Width of each column: that of its widest cell.
+proc simout::widths {rows} {
     set widths {}
     foreach row $rows {
         set k 0
@@ -157,6 +157,12 @@ proc simout::columns {rows {gap 2}} {
             incr k
         }
     }
+    return $widths
+}
+
+# Rows of cells as lines, each column as wide as its widest cell.
+proc simout::columns {rows {gap 2}} {
+    set widths [simout::widths $rows]
     set lines {}
     foreach row $rows {
         set line ""
