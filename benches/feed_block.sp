@@ -17,8 +17,7 @@ IREF   pb    0     2u
 XMN    ibias nbias 0     0     sg13_hv_nmos  w=4u  l=4u  ng=1
 XRN    ibias nbias 0     rppd  w=1u  l=20u  b=0
 
-* NSENSE is grounded: at 50 uA the sensor's load-tracking bias is negligible.
-XFEED  vin   0     nbias 0     eao   pg    ldo_supply_feedforward
+XFEED  vin   0     nbias eao   pg    ldo_supply_feedforward
 
 * ------------------------------------------------------------------------------
 * EAO and PG held on VIN, each through its own ammeter

@@ -26,7 +26,7 @@ IREF   pb    0     2u
 * pass-gate copy are off and only the fixed tail runs.
 XBIAS  vin   0     ibias vin   nbias nsense pbias 0  ldo_adaptive_bias
 XAMP   vin   0     vref  vfb   eao   nbias nsense tail  ldo_error_amp
-XFEED  vin   0     nbias nsense eao  vin           ldo_supply_feedforward
+XFEED  vin   0     nbias eao   vin                 ldo_supply_feedforward
 
 * EAO held where the macro puts it at light load, through an ammeter
 VEAO   eao   0     1.6

@@ -23,10 +23,10 @@ XM5   PBIAS NSENSE VSS  VSS  sg13_hv_nmos  w=32u  l=2u   ng=8   ; two sense curr
 XM6   PBIAS PBIAS VIN   VIN  sg13_hv_pmos  w=4u   l=2u   ng=1   ; buffer pull-up is three of these
 
 * held bleed on VOUT
-* Fourteen sense currents, 1.4 % of the load, held for about 1.1 us by XR2 and
-* the gate of XM8. After a load release the pass current falls only to the
-* held bleed at first, which spares the pass gate its last, slowest decade.
-XR2   NSENSE NHOLD VSS  rhigh  w=0.5u  l=370u  b=0                ; 1 MOhm with the 1.1 pF gate of XM8
-XM8   VOUT  NHOLD VSS   VSS  sg13_hv_nmos  w=224u l=2u   ng=56  ; 14 x XM4: 140 uA at 10 mA, the feedforward's tracking bias takes the other 60 uA
+* Twenty sense currents, 2 % of the load, held for about 1.6 us by XR2 and the
+* gate of XM8. After a load release the pass current falls only to the held
+* bleed at first, which spares the pass gate its last, slowest decade.
+XR2   NSENSE NHOLD VSS  rhigh  w=0.5u  l=370u  b=0                ; 1 MOhm with the 1.6 pF gate of XM8
+XM8   VOUT  NHOLD VSS   VSS  sg13_hv_nmos  w=320u l=2u   ng=80  ; 20 x XM4: 200 uA at 10 mA, 1 uA at 50 uA
 
 .ends ldo_adaptive_bias

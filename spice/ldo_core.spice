@@ -15,7 +15,7 @@ XAMP   VIN  VSS  VREF  VFB  EAO  NBIAS  NSENSE  TAIL  ldo_error_amp
 XBUF   VIN  VSS  EAO   PG   PBIAS                ldo_buffer
 XBIAS  VIN  VSS  IBIAS PG   NBIAS  NSENSE  PBIAS  VOUT  ldo_adaptive_bias
 XCOMP  EAO  VOUT VSS                             ldo_compensation
-XFEED  VIN  VSS  NBIAS NSENSE EAO  PG             ldo_supply_feedforward
+XFEED  VIN  VSS  NBIAS EAO  PG                   ldo_supply_feedforward
 XBST   VIN  VSS  VREF  VFB  NBIAS  VOUT  TAIL  PG  ldo_transient_boost
 
 .ends ldo_core

@@ -2,7 +2,7 @@
 * ldo_supply_feedforward.spice  class-AB supply-step sensor into EAO and PG
 * ==============================================================================
 
-.subckt ldo_supply_feedforward VIN VSS NBIAS NSENSE EAO PG
+.subckt ldo_supply_feedforward VIN VSS NBIAS EAO PG
 
 * sense capacitor
 XC1   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u                ; 5 pF in four units: with the gain of 2, Cc plus the EAO load
@@ -11,7 +11,7 @@ XC4   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u
 XC5   SENSE   VSS     cap_cmim  w=28.85u  l=28.85u
 
 * rise sensor
-XM1   SENSE   SENSE   VIN     VIN  sg13_hv_pmos  w=50u  l=1u   ng=5   ; 1 uA standing at light load, 5 uA at 1 V/us, wide so the lag stays small
+XM1   SENSE   SENSE   VIN     VIN  sg13_hv_pmos  w=50u  l=1u   ng=5   ; 1 uA standing, 5 uA at 1 V/us, wide so the lag stays small
 
 * fall sensor
 XM2   FALL    REPLICA SENSE   VIN  sg13_hv_pmos  w=50u  l=1u   ng=5   ; as XM1, so the replica sets 1 uA through both
@@ -22,7 +22,6 @@ XM4   SINK    SINK    VSS     VSS  sg13_hv_nmos  w=40u  l=2u   ng=4   ; 80 um2: 
 XM5   STACK   STACK   VIN     VIN  sg13_hv_pmos  w=25u  l=1u   ng=5   ; half of XM1 at half its current
 XM6   REPLICA REPLICA STACK   VIN  sg13_hv_pmos  w=25u  l=1u   ng=5   ; half of XM2
 XM7   REPLICA NBIAS   VSS     VSS  sg13_hv_nmos  w=1u   l=4u   ng=1   ; 0.5 uA, a quarter of an IBIAS unit
-XM12  REPLICA NSENSE  VSS     VSS  sg13_hv_nmos  w=12u  l=2u   ng=3   ; three sense-mirror units, 0.75 sense currents: 9 uA in the sensor at 5 mA moves its pole from 1.7 MHz to about 9 MHz
 XC2   VIN     REPLICA cap_cmim  w=18u  l=18u                      ; 0.5 pF keeps REPLICA on VIN through a 1 us edge
 
 * source into EAO and PG
