@@ -97,7 +97,8 @@ proc sheet::figures {config} {
 # numbers and limits
 # ------------------------------------------------------------------------------
 
-# Five significant digits from 1 to 10, where VOUT lies, four elsewhere.
+# Five significant digits from 1 to 10, where VOUT lies, four elsewhere,
+# with trailing zeros dropped.
 proc sheet::number {value} {
     if {![string is double -strict $value]} {
         fail garbled "not a number: $value"
@@ -114,7 +115,11 @@ proc sheet::number {value} {
     if {$digits < 0} {
         set digits 0
     }
-    format %.${digits}f $value
+    set text [format %.${digits}f $value]
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
 }
 
 # Equal within the five digits that table.md prints.

@@ -70,14 +70,14 @@ The table below gives the worst figure of each row of the specification over the
 | load_regulation  | ≤ 20 mV              | 1.5348 mV        | ss_cold vdd=2.5              | extracted core        |
 | phase_margin     | ≥ 45 deg             | 58.36 deg        | ss_cold cload=200p iload=10m | extracted core        |
 | undershoot       | ≤ 150 mV             | 32.41 mV         | ff_hot vdd=3.3               | extracted core        |
-| settling         | ≤ 5 us               | 1.5100 us        | ff_hot vdd=3.3               | extracted core        |
+| settling         | ≤ 5 us               | 1.51 us          | ff_hot vdd=3.3               | extracted core        |
 | psrr_10k         | ≥ 40 dB              | 62.46 dB         | ss_cold vdd=3.3              | extracted core        |
 | psrr_1meg        | ≥ 20 dB              | 7.2694 dB, unmet | ff_hot vdd=3.3               | extracted core        |
 | startup_time     | ≤ 20 us              | 6.4649 us        | ss_cold iload=10m vdd=3.3    | extracted core        |
 | startup_peak     | ≤ 1.32 V             | 1.2004 V         | ss_cold iload=50u vdd=3.3    | extracted core        |
 | quiescent        | ≤ 50 uA              | 42.91 uA         | tt                           | extracted core        |
 | vout_2v3         | ≥ 1.164 V, ≤ 1.236 V | 1.1958 V         | ss_cold vdd=2.3              | extracted core        |
-| model_undershoot | ≤ 20 %               | 9.2500 %         | ss_cold                      | model, extracted core |
+| model_undershoot | ≤ 20 %               | 9.25 %           | ss_cold                      | model, extracted core |
 <!-- end of spec_short -->
 
 Rows of the project's own guard the transients between the specification's rows, from the same run. The ramp_feed bench holds EAO at 1.6 V and ramps VIN at 0.33 V/us. The linestep bench steps VIN from 2.5 V to 3.6 V, back and up again with 1.1 us edges, at 50 uA, 1 mA and 10 mA with 0 pF and 200 pF. The fullstep bench steps the load from 50 uA to 10 mA and back with 1 us edges, at 0 pF and 200 pF. The late bench holds IBIAS or VREF off for 30 us after the supply ramp, at 50 uA and 10 mA. The boost_block bench sweeps VFB about VREF over 30 mismatch samples, and the rest bench reads the boost's outputs and the ground current at the closed loop's operating point over 30 samples, both at each corner. The model bench takes the pass-gate pole at 10 mA from the follower's transconductance in its runs of the extracted core and the gate's capacitance at 1 mA. The pole must stay ten times above the main loop's 0 dB crossing at 10 mA, which is 2.3 MHz at most (loop bench).
@@ -88,19 +88,19 @@ Rows of the project's own guard the transients between the specification's rows,
 | ramp_feedforward | ≥ 2.5 uA | 3.1013 uA    | ff_hot                               | error amplifier, adaptive bias and supply feedforward schematic |
 | feedforward_off  | ≤ 20 nA  | 0.001598 nA  | ff_hot                               | error amplifier, adaptive bias and supply feedforward schematic |
 | linestep_high    | ≤ 1.32 V | 1.2847 V     | ff_hot cload=0 iload=50u             | extracted core                                                  |
-| linestep_low     | ≥ 1.05 V | 1.1040 V     | ff_hot cload=0 iload=50u             | extracted core                                                  |
+| linestep_low     | ≥ 1.05 V | 1.104 V      | ff_hot cload=0 iload=50u             | extracted core                                                  |
 | fullstep_high    | ≤ 1.32 V | 1.2887 V     | ff_hot cload=0                       | extracted core                                                  |
 | fullstep_low     | ≥ 1.05 V | 1.0741 V     | ff_hot cload=0                       | extracted core                                                  |
-| startup_time_0pf | ≤ 20 us  | 6.4600 us    | ss_cold cload=0 iload=10m vdd=3.3    | extracted core                                                  |
+| startup_time_0pf | ≤ 20 us  | 6.46 us      | ss_cold cload=0 iload=10m vdd=3.3    | extracted core                                                  |
 | startup_peak_0pf | ≤ 1.32 V | 1.1997 V     | ff_hot cload=0 iload=10m vdd=3.3     | extracted core                                                  |
 | late_peak        | ≤ 1.32 V | 1.2273 V     | ff_hot iload=10m tbias=30u tref=0    | extracted core                                                  |
 | late_low         | ≥ -0.1 V | 3.80e-06 V   | tt iload=10m tbias=30u tref=30u      | extracted core                                                  |
 | late_settling    | ≤ 20 us  | 3.9229 us    | ss_cold iload=50u tbias=30u tref=30u | extracted core                                                  |
-| boost_clamp_rest | ≤ 2 uA   | 0.2150 uA    | ff_hot sample 19                     | transient boost schematic                                       |
+| boost_clamp_rest | ≤ 2 uA   | 0.215 uA     | ff_hot sample 19                     | transient boost schematic                                       |
 | boost_tail_rest  | ≤ 0.5 uA | 0.007703 uA  | ff_hot sample 6                      | transient boost schematic                                       |
 | rest_gate_sink   | ≤ 50 nA  | 1.9702 nA    | ff_hot iload=50u vdd=3.6 sample 23   | extracted core                                                  |
 | rest_tail_boost  | ≤ 50 nA  | 8.7772 nA    | ff_hot iload=50u vdd=3.6 sample 25   | extracted core                                                  |
-| rest_clamp       | ≤ 2 uA   | 0.2290 uA    | ff_hot iload=50u vdd=3.6 sample 25   | extracted core                                                  |
+| rest_clamp       | ≤ 2 uA   | 0.229 uA     | ff_hot iload=50u vdd=3.6 sample 25   | extracted core                                                  |
 | pg_pole_10m      | ≥ 25 MHz | 31.21 MHz    | ff_hot                               | model, extracted core                                           |
 <!-- end of own_short -->
 
@@ -110,7 +110,7 @@ The first extraction moved the loop's margin from 60.9 deg to 56.6 deg and the f
 
 The crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt) and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt) are run outside CI and committed, both with the extracted core. At the crossings the supply steps stay between 1.091 V and 1.302 V (ss_hot_low, 50 uA, 0 pF) and the load step between 1.066 V (ss_hot_low, 0 pF) and 1.302 V (ss_cold_bcs, 200 pF). Over 30 mismatch samples at those crossings (`signoff sim build/crossings/crossings.toml BENCH --corner C --at ... --samples 30`, not recorded in runs/) the supply steps stay between 1.0834 V and 1.3053 V and the load step's lowest VOUT between 1.0591 V and 1.0708 V, while its highest VOUT at ss_cold_bcs reaches 1.3225 V in one sample, the open finding above. At each row's worst case, 30 samples keep every row met: the phase margin at least 57.7 deg, the load step between 1.0668 V and 1.2953 V and the supply steps between 1.0966 V and 1.2878 V (runs/mismatch.txt).
 
-The 1 MHz supply rejection is set by |1 + T| near the loop's crossing and is printed unmet, as the plan expected, and signoff/pending lists it. The rows and parts that are not built yet stand in signoff/pending, which `make check` prints.
+The 1 MHz supply rejection is printed unmet. Near the loop's crossing it is set by |1 + T| and by the lag of the supply feedforward's sensor, and the design notes (section 23) record three attempts at it, one of which met it on the extracted core but broke the model's agreement. The rows and parts that are not built yet stand in signoff/pending, which `make check` prints.
 
 ## 5. Layout
 

@@ -149,3 +149,25 @@ The transient boost is not fitted. In a scratch run of the loadstep deck at ff_h
 The first fault for the model, the sense mirror's pull-up reference at half its units, moved the undershoot at ss_cold from 22.1 mV to 21.2 mV on the transistors and left the agreement at 7.0 % (signoff sim of the patched copy, model bench). The fit read the pull-up's tracking as 2.8 uA/mA in place of 5.5 uA/mA and the pass-gate pole at 10 mA, from the follower's transconductance measured at that load, as 24.0 MHz in place of 35.1 MHz. Read from the fitted line, as the row reads it, the fault gives 20.3 MHz to 24.7 MHz over the corners (signoff run). The fault's row is therefore the pole at 10 mA (pg_pole_10m), not the agreement.
 
 The first bench fitted the model at the corner's own supply and then ran the agreement's step at 3.3 V, so at ss_cold a card fitted at 2.5 V was judged at 3.3 V and read 10.5 % (signoff run). The amplifier's output level, the mirror's headroom and the core's currents all move with VIN. The bench now fits at 3.3 V for the step, and again at the corner's own supply for the pass-gate pole row and the records. ss_cold now reads 9.3 %, and tt and ff_hot hardly move (3.2 % and 4.7 %, signoff sim of the model bench).
+
+## 23. Three attempts at the 1 MHz supply rejection
+
+The stretch row reads 8.33 dB at tt, 8.53 dB at ss_cold and 7.27 dB at ff_hot on the extracted core (signoff run, psrr bench), against 20 dB. Scratch runs of a copy of the psrr deck at tt on the schematic core (5 mA, 3.3 V, 200 pF, revision 8c89671, where the schematic reads 8.66 dB) show where the ripple gets through. In closed loop VOUT carries 0.369 of the supply ripple at 1 MHz. PG follows VIN at 1.017 and EAO at 1.024 of it, so the pass device's VSG still carries 19.6 mV/V, which its 33.9 mS of gm turns into output current. With VFB held at AC, VOUT carries 0.655, and the main loop's |1 + T| at 1 MHz is 1.77 (crossing at 1.65 MHz, loop bench at 5 mA), the ratio of the two. The Miller loop holds PG to VIN, so EAO must follow VIN and Cc must carry jωCc·VIN, and any shortfall of the feedforward's current into EAO shows at VOUT. The sensor runs at 1 uA on 5 pF, and its node reads 0.844 of the ripple at -30.6 deg, a pole near 1.7 MHz. A lag-free 10 pF current into EAO in place of the sensor gave 36.98 dB, 9 pF gave 26.5 dB and 11 pF 23.0 dB, so the row needs a feedforward whose gain is right within about 10 % at 1 MHz.
+
+Three changes were tried.
+
+| Attempt | Change | psrr_1meg | What it cost |
+|---------|--------|-----------|--------------|
+| 1 | 2 pF, then 10 pF, from VIN into EAO | 8.59 dB, 8.28 dB at tt | nothing gained: EAO already follows VIN, and the capacitor only loads it |
+| 2 | sensor standing current raised from 1 uA | doubled 12.6 dB at tt; eight times 20.44 / 20.32 / 19.48 dB (tt / ss_cold / ff_hot) | quiescent current 46.5 uA doubled, 71.7 uA at eight times, against 50 uA |
+| 3 | sensor bias that follows the load (below) | 21.10 / 20.58 / 20.42 dB on the extracted core | the model's agreement, its fit and one operating point |
+
+Attempts 1 and 2 are scratch runs on the schematic at tt (iq bench for the current); a halved sense capacitor with a gain-4 mirror, a variant of attempt 2, gave 10.4 dB at 44.4 uA. Attempt 3 was committed (16034a1), drawn and run whole. XM12, three sense-mirror units (w=12u, l=2u, ng=3), sinks 0.75 sense currents from REPLICA, so the sensor runs at 1 uA plus 1.5 sense currents, 9.2 uA at 5 mA, with its pole near 9 MHz, and the held bleed was cut from twenty to fourteen sense currents to keep the ground current at 10 mA where it was. On the schematic it read 21.74 / 21.51 / 20.88 dB with 42.42 uA of quiescent current and at least 59.5 deg of margin. On the extracted core (signoff run of that commit) it read 21.10 / 20.58 / 20.42 dB, with psrr_10k at 62.0 dB, the phase margin at 58.22 deg, the quiescent current at 42.91 uA and load regulation at 4.05 mV in place of 1.53 mV. The same run failed three ways. The model's agreement read 29.95 % at ss_cold against 20 % (20.32 mV on the transistors against 26.40 mV on the model), because the model leaves the supply feedforward out and the tracking bias now shapes the load step. The model's fit stopped at tt, where the core's PG admittance at 3 MHz no longer exceeded the follower's conductance, so no tracking lag could be read. The dc bench found no operating point at ss_cold, 2.5 V, in mismatch sample 27, and the loop, linestep and rest benches reached theirs only through ngspice's transient fallback. The change was taken back in the next commit.
+
+The row is reachable only with a feedforward that tracks the load, and landing it needs the supply feedforward in the model and an operating point that ngspice finds without help. It stays unmet on this revision at 7.27 dB (ff_hot).
+
+## 24. The datasheet's tables
+
+tcl/datasheet.tcl first paired the spec items of signoff's report.json with the rows of its table.md and found 30 against 32: signoff prints stretch rows as notes, not as items. Rows are now taken in the order of values.csv, which holds every row, and each row's least, greatest and worst value from values.csv must agree with table.md to its five printed digits, or the script stops.
+
+The plots run copies of the benches through a generated configuration that includes signoff/kusadaptldo.toml. signoff refused the copy of the linestep deck, which never uses {vdd}, because such a deck runs only under a row that gives the reason. The generated configuration therefore carries one stretch row on the copy with the reason of linestep_high, and it gates nothing.
