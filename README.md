@@ -104,6 +104,8 @@ Rows of the project's own guard the transients between the specification's rows,
 | pg_pole_10m      | ≥ 25 MHz | 31.21 MHz    | ff_hot                               | model, extracted core                                           |
 <!-- end of own_short -->
 
+Edges faster than these are not held yet. With 300 ns load edges the full-range step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, and a 1.5 us supply ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF (scratch runs on this revision, design notes, section 25, listed in signoff/pending).
+
 At 10 mA the macro draws 325 uA to 414 uA from VIN beyond the load, over the three corners, 2.5 V and 3.6 V and 30 mismatch samples (rest bench), and the held bleed, twenty sense currents, takes about 200 uA of it. Supply dips below 2.5 V are outside the specified range and are not covered. A dip from 3.3 V to 1.6 V and back at 1 V/us lets VOUT reach about 1.33 V at ss_cold on the way back, because the loop winds up in dropout (design review, finding B5; run on the schematic before the core was drawn).
 
 The first extraction moved the loop's margin from 60.9 deg to 56.6 deg and the full load step's lowest VOUT from 1.072 V to 1.061 V. After changes to the layout and the transient boost they read 58.4 deg and 1.074 V, and the quiescent current rose from 39.3 uA to 42.9 uA; the design notes (sections 16 to 21) and the design review (section 7) give the causes and the changes. Two findings stay open there (E9 and E10): at the ss_cold_bcs crossing with 200 pF the release peak reaches 1.3225 V in one of 30 mismatch samples, above the 1.32 V limit, and the under detector's window at ss_cold has a thin margin against the amplifier's offset.

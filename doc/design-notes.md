@@ -171,3 +171,7 @@ The row is reachable only with a feedforward that tracks the load, and landing i
 tcl/datasheet.tcl first paired the spec items of signoff's report.json with the rows of its table.md and found 30 against 32: signoff prints stretch rows as notes, not as items. Rows are now taken in the order of values.csv, which holds every row, and each row's least, greatest and worst value from values.csv must agree with table.md to its five printed digits, or the script stops.
 
 The plots run copies of the benches through a generated configuration that includes signoff/kusadaptldo.toml. signoff refused the copy of the linestep deck, which never uses {vdd}, because such a deck runs only under a row that gives the reason. The generated configuration therefore carries one stretch row on the copy with the reason of linestep_high, and it gates nothing.
+
+## 25. Edges faster than the own rows
+
+The own rows hold VOUT between 1.05 V and 1.32 V for load edges of 1 us and supply ramps of 10 us. Scratch runs of copies of the fullstep and startup decks on this revision, with 300 ns load edges and a 1.5 us supply ramp (signoff sim, extracted core, three corners, 0 pF and 200 pF), show that faster edges are not held. The full-range load step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, 1.0398 V to 1.3690 V at ss_cold and 200 pF, and 1.0428 V to 1.3533 V at tt and 0 pF. The fast ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF, 1.3315 V at tt and 200 pF and 1.3098 V at ss_cold and 0 pF, while at 10 mA it stays at or below 1.2005 V, and every case settles within 6 us. The transient boost acts only once VFB has left its window and drives its outputs through its replica pair, so it starts late on a fast edge, and at light load nothing but the load, the divider and the clamp takes the charge that a fast ramp leaves on VOUT. No row judges these cases yet, and signoff/pending lists them.
