@@ -16,7 +16,8 @@ command -v magic   >/dev/null || need+=(magic)
 command -v netgen  >/dev/null || need+=(netgen-lvs)
 command -v klayout >/dev/null || need+=(klayout)
 command -v gnuplot >/dev/null || need+=(gnuplot-nox)
-command -v python3 >/dev/null || need+=(python3 python3-venv)
+command -v python3 >/dev/null || need+=(python3)
+python3 -c 'import venv, ensurepip' >/dev/null 2>&1 || need+=(python3-venv)
 echo 'package require tcltest; package require fileutil' | tclsh >/dev/null 2>&1 || need+=(tcllib)
 if [ ${#need[@]} -gt 0 ]; then
     if [ "$(id -u)" -ne 0 ]; then
