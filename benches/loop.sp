@@ -4,7 +4,7 @@
 
 .include ../spice/kusadaptldo.spice
 
-.param iload=1m cload=200p
+.param iload=1m cload=200p hold_over=0 hold_under=0
 
 * ------------------------------------------------------------------------------
 * top level with both breaks opened
@@ -46,6 +46,14 @@ IREF   pb     0       2u
 * can't park VOUT below ground with the pass device off.
 BLOAD  vout   0       I={iload}*tanh(v(vout)/0.1)
 CLOAD  vout   0       {cload+1f}
+
+* detector held on
+* A current into the excess node of the transient boost's over or under
+* detector holds it past its threshold, so that its gain into PG, EAO, the
+* tail and VOUT is in the loop as it is while it acts. The nets are those of
+* the extracted core.
+IHOLDO 0      xdut.xcore.xbst_xo  {hold_over}
+IHOLDU 0      xdut.xcore.xbst_xu  {hold_under}
 
 * injection, main loop
 VINJFB vfbamp vfbdiv  dc 0  ac 0

@@ -1,13 +1,16 @@
 * ==============================================================================
-* startup.sp               10 us supply ramp into a resistive load
+* startup.sp               supply ramp into a resistive load
 * ==============================================================================
 
 .include ../spice/kusadaptldo.spice
 
-.param iload = 50u cload = 200p
+.param iload = 50u cload = 200p tramp = 10u
 
 * supply ramp
-VIN    vin   0     pwl(0 0 10u {vdd})
+VIN    vin   0     pwl(0 0 {tramp} {vdd})
+
+* ramp time as a node, for the figures
+VRAMP  tramp 0     {tramp}
 
 * reference through the reference's own resistance
 VREFS  vrefs 0     1.1
@@ -39,8 +42,17 @@ meas tran peak_v max v(vout)
 let outside   = abs(v(vout) - 1.2) gt 0.036
 let settle_us = vecmax(outside * time) * 1e6
 
+* ring-down
+* Time from the end of the ramp to the last sample outside 1 % of the final
+* value, the mean of the last 2 us.
+meas tran vout_end avg v(vout) from=38e-6 to=40e-6
+let t_ramp  = v(tramp)[0]
+let ringing = (time ge t_ramp) and (abs(v(vout) - vout_end) gt 0.01 * vout_end)
+let ring_us = vecmax(ringing * (time - t_ramp)) * 1e6
+
 print peak_v
 print settle_us
+print ring_us
 .endc
 
 .end
