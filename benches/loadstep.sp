@@ -25,36 +25,21 @@ CLOAD  vout  0     200p
 XDUT   vin   0     vref  ibias vout  kusadaptldo
 
 * ------------------------------------------------------------------------------
-* transient and figures
+* transient
 * ------------------------------------------------------------------------------
+* Only VOUT is saved and written to an ASCII raw file, from which
+* tcl/loadstep_post.tcl takes the undershoot and the settling.
 
 .control
+set filetype=ascii
+
 * An operating point that only the transient fallback reaches is not a
 * settled start, so the fallback is switched off and such a run stops.
 optran 1 1 1 0 10u 0
 
+save v(vout)
 tran 10n 38u 0 20n
-
-* step timing
-let t_step   = 14e-6
-let t_fall   = 30e-6
-
-* undershoot
-meas tran vout_pre   find v(vout) at=14e-6
-meas tran vout_low   min  v(vout) from=14e-6 to=38e-6
-let undershoot_mv = (vout_pre - vout_low) * 1000
-
-* The band is checked sample by sample on either side, and the last sample
-* outside it marks the exit. A VOUT still outside at the end of the plateau
-* reads as the whole 16 us, and one that never leaves the band reads 0.
-meas tran vout_final avg  v(vout) from=26e-6 to=30e-6
-let plateau  = (time ge t_step) and (time le t_fall)
-let outside  = plateau and (abs(v(vout) - vout_final) gt 0.01 * vout_final)
-let t_exit   = vecmax(outside * time)
-let settle_us = (t_exit gt t_step) * (t_exit - t_step) * 1e6
-
-print undershoot_mv
-print settle_us
+write loadstep.raw v(vout)
 .endc
 
 .end

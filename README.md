@@ -168,7 +168,7 @@ make crossings                          # block benches, supply and load steps a
 make mismatch                           # 30 mismatch samples at each row's worst case, written to runs/mismatch.txt
 ```
 
-`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain measurement, the model's measurements and the reader of signoff's tables, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. On this revision both configurations end in SIGNOFF PASS. The stretch row psrr_1meg is printed unmet, and signoff/pending lists what is still open.
+`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain and load-step measurements, the model's measurements and the reader of signoff's tables, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. On this revision both configurations end in SIGNOFF PASS. The stretch row psrr_1meg is printed unmet, and signoff/pending lists what is still open.
 
 ## 8. Checks not written here
 
@@ -182,7 +182,7 @@ The specification asks for a script of the project's own that measures two of th
 | layout/     | the core's Magic script, the resistor-layer and picture scripts        |
 | benches/    | one ngspice deck per bench, and one per block with its next stage as load |
 | model/      | the Verilog-A model and the decks of its fit, load step and load profiles |
-| tcl/        | the raw-file reader, the loop-gain and model measurements, the reader of signoff's tables, and the scripts behind the make targets |
+| tcl/        | the raw-file reader, the loop-gain, load-step and model measurements, the reader of signoff's tables, and the scripts behind the make targets |
 | tests/      | tcltest cases, with inputs written here in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/    | the configurations, the locked limits and the pending list             |
 | doc/        | the datasheet with its plots, the design review table, the design notes and the layout picture |
