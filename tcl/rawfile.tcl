@@ -177,3 +177,90 @@ proc rawfile::frequencies {plot} {
     }
     return $result
 }
+
+# ------------------------------------------------------------------------------
+# columns by position
+# ------------------------------------------------------------------------------
+
+# The single plot of a file, with its vectors by position: a dict with name,
+# names and columns (one list of {re im} for each name). A noise plot with
+# every device's share needs this reader, because the kit's resistor sources
+# have names with spaces and each PSP device names two sources alike, which
+# readRaw's table by name would merge.
+proc rawfile::readColumns {path} {
+    if {![file isfile $path]} {
+        fail missing "raw file not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string map {\r ""} $text] \n]
+
+    # header
+    set header [dict create]
+    set index 0
+    set count [llength $lines]
+    while {$index < $count} {
+        set line [lindex $lines $index]
+        incr index
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^([A-Za-z. ]+):\s*(.*)$} $line -> key value]} {
+            fail garbled "$path: unexpected header line '$line'"
+        }
+        if {$key eq "Binary"} {
+            fail garbled "$path: binary raw file, ASCII expected"
+        }
+        dict set header $key [string trim $value]
+        if {$key eq "Variables"} break
+    }
+    if {[dict size $header] == 0} {
+        fail empty "raw file is empty: $path"
+    }
+    foreach key {Plotname Flags {No. Variables} {No. Points} Variables} {
+        if {![dict exists $header $key]} {
+            fail garbled "$path: header has no '$key' line"
+        }
+    }
+    set variables [dict get $header {No. Variables}]
+    set points    [dict get $header {No. Points}]
+    if {![string is integer -strict $variables] || $variables < 1
+            || ![string is integer -strict $points] || $points < 1} {
+        fail garbled "$path: bad variable or point count"
+    }
+    set complex [expr {[lsearch -exact [dict get $header Flags] complex] >= 0}]
+
+    # vector names, tab-separated
+    set names {}
+    for {set k 0} {$k < $variables} {incr k} {
+        set fields [split [string trimleft [lindex $lines $index] \t] \t]
+        incr index
+        if {[llength $fields] < 3 || [lindex $fields 0] ne $k} {
+            fail garbled "$path: bad entry for variable $k"
+        }
+        lappend names [string tolower [lindex $fields 1]]
+    }
+    if {[string trim [lindex $lines $index]] ne "Values:"} {
+        fail garbled "$path: 'Values:' expected after the variables"
+    }
+    incr index
+
+    # values
+    set tokens [regexp -all -inline {\S+} [join [lrange $lines $index end] " "]]
+    set needed [expr {$points * ($variables + 1)}]
+    if {[llength $tokens] != $needed} {
+        fail truncated "$path: [llength $tokens] of $needed values present, one plot expected"
+    }
+    set columns [lrepeat $variables {}]
+    set position 0
+    for {set point 0} {$point < $points} {incr point} {
+        if {[lindex $tokens $position] ne $point} {
+            fail garbled "$path: point $point is out of sequence"
+        }
+        incr position
+        for {set k 0} {$k < $variables} {incr k} {
+            lset columns $k end+1 [ParseValue $path [lindex $tokens $position] $complex]
+            incr position
+        }
+    }
+    dict create name [dict get $header Plotname] names $names columns $columns
+}

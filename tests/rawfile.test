@@ -230,4 +230,36 @@ test broken-12 {AC reader refuses a transient plot and a file of two plots} -set
     removeFile twoac.raw
 } -result {garbled garbled}
 
+# ------------------------------------------------------------------------------
+# columns by position
+# ------------------------------------------------------------------------------
+
+proc noiseText {} {
+    plotText "Noise Spectral Density Curves" real \
+        {frequency onoise_n.x1.nr1 {onoise_n.x1.nr1_body thermal noise} onoise_n.m1_flicker onoise_n.m1_flicker} {
+        {1.000000000000000e+01 4.0e-08 3.0e-08 1.0e-09 2.0e-09}
+        {1.000000000000000e+02 5.0e-08 3.0e-08 3.0e-09 4.0e-09}
+    }
+}
+
+test columns-1 {names with spaces and repeated names keep their own columns} -setup {
+    set path [makeFile [noiseText] noise.raw]
+} -body {
+    set plot [rawfile::readColumns $path]
+    list [dict get $plot names] [lmap column [dict get $plot columns] {format %.1e [lindex $column 1 0]}]
+} -cleanup {
+    removeFile noise.raw
+} -result {{frequency onoise_n.x1.nr1 {onoise_n.x1.nr1_body thermal noise} onoise_n.m1_flicker onoise_n.m1_flicker} {1.0e+02 5.0e-08 3.0e-08 3.0e-09 4.0e-09}}
+
+test columns-2 {a second plot, a short plot and a missing file fail} -setup {
+    set two   [makeFile "[noiseText]\n[noiseText]" twonoise.raw]
+    set short [makeFile [string map {"No. Points: 2" "No. Points: 3"} [noiseText]] shortnoise.raw]
+} -body {
+    list [errorKind {rawfile::readColumns $two}] [errorKind {rawfile::readColumns $short}] \
+        [errorKind {rawfile::readColumns [file join [temporaryDirectory] absent.raw]}]
+} -cleanup {
+    removeFile twonoise.raw
+    removeFile shortnoise.raw
+} -result {truncated truncated missing}
+
 cleanupTests
