@@ -166,6 +166,7 @@ make records                            # long load profiles on the fitted model
 make review                             # design-review runs, written to runs/review.txt
 make crossings                          # block benches, supply and load steps at the crossings, written to runs/crossings.txt
 make mismatch                           # 30 mismatch samples at each row's worst case, written to runs/mismatch.txt
+make noise                              # output noise at each corner, 1 mA and 10 mA, written to runs/noise.txt
 ```
 
 `make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain measurement, the model's measurements and the reader of signoff's tables, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. On this revision both configurations end in SIGNOFF PASS. The stretch row psrr_1meg is printed unmet, and signoff/pending lists what is still open.
@@ -186,5 +187,5 @@ The specification asks for a script of the project's own that measures two of th
 | tests/      | tcltest cases, with inputs written here in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/    | the configurations, the locked limits and the pending list             |
 | doc/        | the datasheet with its plots, the design review table, the design notes and the layout picture |
-| runs/       | recorded results of runs outside CI: the corner crossings, mismatch, review runs and the model's load profiles |
+| runs/       | recorded results of runs outside CI: the corner crossings, mismatch, review runs, output noise and the model's load profiles |
 | setup.sh    | installs the Debian packages and a Python with KLayout's module, and checks the other tools |

@@ -175,3 +175,20 @@ The plots run copies of the benches through a generated configuration that inclu
 ## 25. Edges faster than the own rows
 
 The own rows hold VOUT between 1.05 V and 1.32 V for load edges of 1 us and supply ramps of 10 us. Scratch runs of copies of the fullstep and startup decks on this revision, with 300 ns load edges and a 1.5 us supply ramp (signoff sim, extracted core, three corners, 0 pF and 200 pF), show that faster edges are not held. The full-range load step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, 1.0398 V to 1.3690 V at ss_cold and 200 pF, and 1.0428 V to 1.3533 V at tt and 0 pF. The fast ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF, 1.3315 V at tt and 200 pF and 1.3098 V at ss_cold and 0 pF, while at 10 mA it stays at or below 1.2005 V, and every case settles within 6 us. The transient boost acts only once VFB has left its window and drives its outputs through its replica pair, so it starts late on a fast edge, and at light load nothing but the load, the divider and the clamp takes the charge that a fast ramp leaves on VOUT. No row judges these cases yet, and signoff/pending lists them.
+
+## 26. Output noise and the poly resistors
+
+The kit's rhigh and rppd are its r3_cmc model, loaded through OSDI. Each was run alone on an AC current with no DC current at the three corners (tests/cases/resistor_noise.sp through signoff sim, make noise), and its noise at 1 kHz equals sqrt(4kT|Z|) to four digits, as does that of an ideal resistor. Both therefore make their thermal noise in a .noise run, and the noise bench adds no source beside them. rhigh also makes flicker noise: one divider unit (51.9 kOhm at tt) carrying 2 uA reads 220.8 nV/rtHz at 10 Hz and 39.9 nV/rtHz at 1 kHz against its 29.3 nV/rtHz thermal floor.
+
+The noise bench drives the macro as the psrr bench does, with 200 pF on VOUT and the load as a noiseless B-source. RREF is made noiseless, so that the figures hold the macro's own noise. A reference's noise reaches VOUT with the divider's gain of 1.09, and the bench's 20 kOhm alone would add 19.8 nV/rtHz, which took the integrated figure at tt and 1 mA from 27.69 uV to 28.39 uV in a scratch run. The table below gives the figures on the extracted core (runs/noise.txt).
+
+| Corner  | Load  | 1 kHz         | 100 kHz      | 10 Hz to 100 kHz |
+|---------|-------|---------------|--------------|------------------|
+| tt      | 1 mA  | 216.2 nV/rtHz | 63.4 nV/rtHz | 27.69 uV rms     |
+| tt      | 10 mA | 190.2 nV/rtHz | 41.1 nV/rtHz | 21.48 uV rms     |
+| ss_cold | 1 mA  | 204.5 nV/rtHz | 59.3 nV/rtHz | 26.06 uV rms     |
+| ss_cold | 10 mA | 173.3 nV/rtHz | 41.1 nV/rtHz | 20.22 uV rms     |
+| ff_hot  | 1 mA  | 236.3 nV/rtHz | 71.5 nV/rtHz | 30.71 uV rms     |
+| ff_hot  | 10 mA | 216.0 nV/rtHz | 42.2 nV/rtHz | 23.66 uV rms     |
+
+The shares come from the same bench with the core's schematic, which gives totals within 1 % of the extraction. The error amplifier's input pair XM1 and XM2, mostly flicker noise, carries 35 % to 40 % of the noise power at 1 mA and 55 % to 64 % at 10 mA. At 1 mA the supply feedforward's devices XM1, XM4, XM8 and XM11 carry another 41 %, which falls to 6 % or 7 % at 10 mA. The divider's top unit XR1 appears at VOUT with unity gain and carries 8 % to 15 % at 1 mA and 13 % to 25 % at 10 mA, and the poly resistors together carry 9 % to 28 % over the corners and loads. No row judges output noise.
