@@ -24,7 +24,7 @@ XRN    ibias nbias 0     rppd  w=1u  l=20u  b=0
 VFBS   vfbs  vref  0
 RFB    vfbs  vfb   46k
 
-XBST   vin   0     vref  vfb   nbias vout  tail  pg    eao   ldo_transient_boost
+XBST   vin   0     vref  vfb   nbias vout  tail  pg    ldo_transient_boost
 
 * ------------------------------------------------------------------------------
 * outputs held where the macro puts them at 50 uA, each behind its own ammeter
@@ -34,7 +34,6 @@ VOUT   vout  0     1.2
 VTAIL  tail  0     0.3
 VPGH   pgh   0     {vdd}
 VPG    pgh   pg    0.54
-VEAO   eao   0     {vdd-1.1}
 
 * ------------------------------------------------------------------------------
 * sweep and figures
@@ -51,12 +50,10 @@ let dv      = v(vfb) - v(vref)
 let clamp   = -i(vout)
 let gsink   = i(vpg)
 let tboost  = -i(vtail)
-let esink   = -i(veao)
 
 meas dc clamp_rest  find clamp  when dv=0
 meas dc gsink_rest  find gsink  when dv=0
 meas dc tboost_rest find tboost when dv=0
-meas dc esink_rest  find esink  when dv=0
 meas dc clamp_full  find clamp  when dv=0.09
 meas dc gsink_full  find gsink  when dv=-0.09
 meas dc dv_over     find dv     when clamp=10e-6
@@ -65,7 +62,6 @@ meas dc dv_under    find dv     when gsink=1e-6
 let boost_clamp_rest_ua = clamp_rest * 1e6
 let boost_sink_rest_ua  = gsink_rest * 1e6
 let boost_tail_rest_ua  = tboost_rest * 1e6
-let boost_eao_rest_ua   = esink_rest * 1e6
 let boost_clamp_ma      = clamp_full * 1e3
 let boost_sink_ua       = gsink_full * 1e6
 let boost_over_mv       = dv_over * 1e3
@@ -74,7 +70,6 @@ let boost_under_mv      = -dv_under * 1e3
 print boost_clamp_rest_ua
 print boost_sink_rest_ua
 print boost_tail_rest_ua
-print boost_eao_rest_ua
 print boost_clamp_ma
 print boost_sink_ua
 print boost_over_mv

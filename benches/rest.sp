@@ -39,14 +39,10 @@ XDUT   vin   0     vref  ibias vout  kusadaptldo
 VRCL   rcl   0     1.2
 VRTL   rtl   0     0.5
 VRPG   rpg   0     1.5
-VRPU   rpu   0     1.5
-VREA   rea   0     1.5
-XRCL   rcl   xdut.xcore.xbst_xo 0 0 sg13_hv_nmos  w=200u l=0.5u ng=20   ; clamp, XM10
+XRCL   rcl   xdut.xcore.xbst_xo 0 0 sg13_hv_nmos  w=600u l=0.5u ng=60   ; clamp, XM10
 XRT1   rtl   xdut.xcore.xbst_xo 0 0 sg13_hv_nmos  w=24u  l=0.5u ng=4    ; tail boost over, XM9
 XRT2   rtl   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=6u   l=0.5u ng=1    ; tail boost under, XM14
-XRPG   rpg   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=10u  l=0.5u ng=2    ; pass-gate sink, XM15
-XREA   rea   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=1u   l=0.5u ng=1    ; EAO sink, XM20
-XRPU   rpu   xdut.xcore.xbst_xp vin vin sg13_hv_pmos w=40u l=0.5u ng=4  ; pass-gate pull-up, XM19
+XRPG   rpg   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=5u   l=0.5u ng=1    ; pass-gate sink, XM15
 
 * ------------------------------------------------------------------------------
 * operating point and figures
@@ -62,16 +58,12 @@ op
 let rest_sink_na  = -i(vrpg) * 1e9
 let rest_tail_na  = -i(vrtl) * 1e9
 let rest_clamp_ua = -i(vrcl) * 1e6
-let rest_pullup_na = i(vrpu) * 1e9
-let rest_eao_na   = -i(vrea) * 1e9
 let rest_offset_mv = (v(xdut.vfb) - v(vref)) * 1e3
 let ground_ua     = (-i(vin) - i(vload) - 2e-6) * 1e6
 
 print rest_sink_na
 print rest_tail_na
 print rest_clamp_ua
-print rest_pullup_na
-print rest_eao_na
 print rest_offset_mv
 print ground_ua
 .endc

@@ -308,3 +308,113 @@ The Verilog-A model (model/kusadaptldo.va) is fitted at each corner by the model
      - medium
      - The model bench prints the fitted pass-gate pole at 10 mA, and an own row holds it at 25 MHz or more, ten times the main loop's crossing at 10 mA.
      - pg_pole_10m row (own): 31.2 MHz at ff_hot. The planted fault sense_mirror_halved reads 20.3 MHz to 24.7 MHz and is caught (signoff run).
+
+9. Fast edges, the boost's own loop and the records
+===================================================
+
+A review of the drawn macro raised the cases below: edges faster than the own rows, the transient boost's offset findings, its stability while it acts, the budget, and three measurement and record items. The figures come from ``signoff run`` on the extracted core at this revision unless another run is named. Three changes of the transient boost were tried and taken back (design notes, section 27), so the circuit and layout are those of section 7. The table below lists each case with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T1
+     - Start-up from a 1.5 us supply ramp, 50 uA and 10 mA, 0 pF and 200 pF.
+     - high
+     - Open. The startup bench takes the ramp time (tramp). The peak reads 1.3441 V at ss_cold, 200 pF and 50 uA, and the ring-down to 1 % takes 8.16 us at ss_cold, 0 pF and 50 uA. VOUT is within 3 % in 5.76 us or less. At 10 mA the peak stays at 1.2005 V. Three attempts are recorded in the design notes, section 27.
+     - startup_fast_peak and startup_fast_ring (pending), startup_fast_time (met).
+   * - T2
+     - Full-range load step with 300 ns edges, 0 pF and 200 pF.
+     - high
+     - Open. The fullstep bench takes the edge time (tedge). VOUT reads 0.9954 V to 1.3807 V at ff_hot and 0 pF. It rings down to 1 % within 2.015 us of each edge. The best attempt held every corner but ff_hot and 0 pF on the schematic and lost it again on the extraction.
+     - fastedge_high and fastedge_low (pending), fastedge_ring (met).
+   * - T3
+     - Open finding E9, the release peak at the ss_cold_bcs crossing with 200 pF.
+     - medium
+     - Open, stated with its figures. The circuit is that of the finding, and the crossings record runs the case with 30 samples (``make crossings``).
+     - runs/crossings.txt; signoff/pending, release_peak_crossing.
+   * - T4
+     - Open finding E10, the under detector's window against the amplifier's offset.
+     - medium
+     - Open, stated with its figures. The yield record runs the rest bench over 200 samples at each corner at its worst supply and load, with each detector's distance from its threshold. The offset-free slope detector of attempt 1 failed the 1 us rows.
+     - runs/yield.txt (``make yield``); signoff/pending, under_window_margin.
+   * - T5
+     - The quiescent current must not rise above 42.9 uA at tt, nor the ground current at 10 mA.
+     - medium
+     - Met. The circuit is unchanged, 42.91 uA at tt (iq bench). Attempt 2 raised it to 43.89 uA and was taken back for that reason among others.
+     - quiescent row; rest bench, ground_ua.
+   * - T6
+     - The loadstep bench's undershoot and settling were ngspice lines of its deck.
+     - low
+     - The deck writes VOUT to a raw file, and tcl/loadstep.tcl measures both figures, with tcltest cases in tests/loadstep.test (a known step, a band left twice in both orders, a VOUT still outside at the end, one that never leaves, and truncated, missing and short files, which fail). The figures equal the deck's to the printed digits at the three corners.
+     - undershoot and settling rows; tclsh tests/all.tcl.
+   * - T7
+     - No figure gave the output noise.
+     - low
+     - The noise bench runs .noise at 1 mA and 10 mA with 200 pF. rhigh and rppd make their 4kT/R noise (tests/cases/resistor_noise.sp). At tt the noise is 216.2 nV/rtHz at 1 kHz, 63.4 nV/rtHz at 100 kHz and 27.69 uV rms from 10 Hz to 100 kHz at 1 mA (design notes, section 26).
+     - runs/noise.txt (``make noise``).
+   * - T8
+     - The record scripts carried a TOML reader of their own.
+     - low
+     - The crossing configuration includes the macro's, and the scripts read the verdicts and figures that ``signoff sim`` prints. tcl/toml.tcl is gone.
+     - make crossings, make mismatch, make yield.
+   * - P4
+     - A detector that carries nothing at rest is invisible to the loop bench, yet its gain acts in the loop while it is on.
+     - high
+     - Open. The loop bench holds either detector 3 uA past its threshold through a current into its excess node and breaks the loop at PG. With the over detector held, the margin reads -174.7 deg at ff_hot, 200 pF and 50 uA. With the under detector held, it reads 2.84 deg at tt, 200 pF and 50 uA. At 10 mA both read 47.07 deg or more. The window detector's outputs were sized on 1 us steps and no held-on run. The fastedge and startup benches print the ring-down, which the P4 rows name.
+     - held_over_margin and held_under_margin (pending); fastedge_ring (met); startup_fast_ring (pending).
+
+10. Review of the fast-edge change
+==================================
+
+Attempt 3 of the design notes, section 27, was read for faults before its rows were run at every corner, by one reviewer with no part in the design, who had the specification, the review and the changed netlists only. The reviewer ran the boost block alone in ngspice with the kit's models, at tt and at ss and ff at -40 C and 125 C, with 200 mismatch samples at each. The whole macro was not run for the review. The table below lists the findings, and the last column says what became of each once the change was taken back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Case
+     - Severity
+     - Finding
+     - Now
+   * - R1
+     - The under detector fires on a supply rise while VOUT is in regulation.
+     - high
+     - The 2 pF from VOUT into DB charges through DB's diode as VIN rises, and the two copies take that slew into XU. The threshold is about 0.4 V/us, and 1 V/us gives 28 uA to 33 uA of PG sink with VFB at VREF. That turns the pass device on while PG must follow VIN up, which is T1's direction. The change had doubled it.
+     - The capacitors and the 5 x sink of section 7 remain, so the case stands at half the current. It is one cause of T1 (pending), and the direction in the design notes, section 27, keeps the slew out of the supply path.
+   * - R2
+     - E10 at ff and -40 C, within the specification's ranges.
+     - high
+     - The detector's own threshold spread is 2.2 mV to 2.6 mV at one sigma, which E10 left out. At -12 mV of loop offset, 42 of 200 samples sink more than 1 uA from PG at rest.
+     - Open as E10. The yield record covers tt, ss_cold and ff_hot, and ff at -40 C is not one of the signed-off corners. That crossing is not run.
+   * - R3
+     - The new outputs carried current at rest at ff_hot.
+     - medium
+     - XO rests near 0.14 V at ff and 125 C, so the 200 x clamp and the 80 x pull-up leaked 70 nA to 107 nA.
+     - The signoff run of attempt 3 confirmed it (rest_gate_pullup 98 nA). Taken back with the change. The rest rows of section 7 are met.
+   * - R4
+     - A limit cycle between the detectors through PG and EAO at 50 uA and 0 pF.
+     - medium
+     - The over path feeds PG at about 20 times the follower's transconductance after 100 ns to 300 ns, a delayed relay with a dead zone.
+     - Seen on the schematic in attempt 2, and the held-on rows (P4) are open.
+   * - R5
+     - T2 and T3 not shown closed.
+     - medium
+     - The over side has no capacitive path from VOUT, and XO still carries the clamp's gate.
+     - Open (fastedge rows and E9 pending).
+   * - R6
+     - The quiescent current.
+     - low
+     - The new paths carry under 1 nA at tt, and nothing was saved.
+     - The circuit is unchanged, 42.91 uA.
+   * - R7
+     - XU and XP have no resistive return when the bias arrives late.
+     - low
+     - Coupled charge lingers on XU and XP.
+     - XP is gone with the change. The late rows are met.

@@ -539,20 +539,19 @@ proc block_amp_bias {} {
 
 # ---------------------------------------------------------------- transient boost
 # The transistors stand in rows from the bottom: clamp and VOUT floor,
-# pass-gate sink, tail boost, the two excess diodes and the EAO sink, bias
-# sinks with the pull-up's mirror, PMOS loads, replica pair, and the
-# pass-gate pull-up with its diode. The resistors sit right of the short rows and the
+# pass-gate sink, tail boost, the two excess diodes, bias sinks, PMOS loads
+# and replica pair. The resistors sit right of the short rows and the
 # capacitors in a column right of them; both tie on Metal5 and above.
 proc block_transient_boost {} {
     load ldo_transient_boost
     # The detectors' own nodes take the trunks nearest the devices: XU and
     # XO are small diodes' nodes, where every femtofarad of wire slows the
     # response to a fast VOUT fall or rise.
-    trunks {XU XO XP DB DA RT PG TAIL VOUT VIN VSS NBIAS VFB VREF EAO} -1 1.4 {VIN 1.5 VSS 1.5 VOUT 1.5}
+    trunks {XU XO DB DA RT PG TAIL VOUT VIN VSS NBIAS VFB VREF} -1 1.4 {VIN 1.5 VSS 1.5 VOUT 1.5}
 
     # clamp and VOUT floor
     set y [mos_half nmos 10]
-    set units [mos_row nmos 10 {{0.5 20} {1 4}} 0 $y]
+    set units [mos_row nmos 10 {{0.5 60} {1 4}} 0 $y]
     set level [strap $units {{VOUT XO VSS VSS} {VIN NBIAS VOUT VSS}}]
     set xend [lindex [dict get [lindex $units 0] strips] end]
     heavy VOUT [expr {[dict get $level VOUT] + 0.35}] $xend
@@ -561,7 +560,7 @@ proc block_transient_boost {} {
 
     # pass-gate sink
     set y [expr {$base + 2.5 + [mos_half nmos 5]}]
-    strap [mos_row nmos 5 {{0.5 2}} 0 $y] {{PG XU VSS VSS}}
+    strap [mos_row nmos 5 {{0.5 1}} 0 $y] {{PG XU VSS VSS}}
     set top [expr {$y + [mos_half nmos 5]}]
 
     # tail boost
@@ -569,18 +568,18 @@ proc block_transient_boost {} {
     strap [mos_row nmos 6 {{0.5 1} {0.5 4}} 0 $y] {{TAIL XU VSS VSS} {TAIL XO VSS VSS}}
     set top [expr {$y + [mos_half nmos 6]}]
 
-    # excess diodes and the EAO sink
-    foreach nets {{XO XO VSS VSS} {XU XU VSS VSS} {EAO XU VSS VSS}} {
+    # excess diodes
+    foreach n {XO XU} {
         set y [expr {$top + 2.5 + [mos_half nmos 1]}]
-        strap [mos_row nmos 1 {{0.5 1}} 0 $y] [list $nets]
+        strap [mos_row nmos 1 {{0.5 1}} 0 $y] [list [list $n $n VSS VSS]]
         set top [expr {$y + [mos_half nmos 1] + 0.75}]
     }
 
     # bias sinks
     set y [expr {$top + 2.5 + [mos_half nmos 4]}]
     # XU's unit first, nearest its trunk, so that its bar is the shortest
-    set units [mos_row nmos 4 {{3.8 4} {4 2} {4 4} {0.5 2}} 0 $y]
-    strap $units {{XU NBIAS VSS VSS} {XO NBIAS VSS VSS} {RT NBIAS VSS VSS} {XP XO VSS VSS}}
+    set units [mos_row nmos 4 {{3.8 4} {4 2} {4 4}} 0 $y]
+    strap $units {{XU NBIAS VSS VSS} {XO NBIAS VSS VSS} {RT NBIAS VSS VSS}}
     set right [lindex [dict get [lindex $units end] bbox] 2]
     set top [expr {$y + [mos_half nmos 4]}]
 
@@ -598,14 +597,6 @@ proc block_transient_boost {} {
     }
     strap [mos_row nmos 10 [lrepeat 10 {2 2}] 0 $y] $nets
     set top [expr {$y + [mos_half nmos 10]}]
-
-    # pass-gate pull-up and its diode
-    set y [expr {$top + 3.0 + [mos_half pmos 10]}]
-    strap [mos_row pmos 10 {{0.5 4}} 0 $y] {{PG XP VIN VIN}}
-    set top [expr {$y + [mos_half pmos 10]}]
-    set y [expr {$top + 3.0 + [mos_half pmos 4]}]
-    strap [mos_row pmos 4 {{0.5 1}} 0 $y] {{XP XP VIN VIN}}
-    set top [expr {$y + [mos_half pmos 4]}]
 
     # return resistors
     # Legs are 36.53 um, not 37: the extracted length includes about 0.48 um
@@ -627,7 +618,7 @@ proc block_transient_boost {} {
     tie6 DB [expr {[lindex $db 1] + 13.65}] $xc
 
     set ytop [expr {ceil(max($top, [lindex $db 3])) + 1}]
-    return [list [draw_trunks $ytop {VIN VSS VREF VFB NBIAS VOUT TAIL PG EAO}] $ytop]
+    return [list [draw_trunks $ytop {VIN VSS VREF VFB NBIAS VOUT TAIL PG}] $ytop]
 }
 
 # ================================================================ core

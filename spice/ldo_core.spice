@@ -16,6 +16,6 @@ XBUF   VIN  VSS  EAO   PG   PBIAS                ldo_buffer
 XBIAS  VIN  VSS  IBIAS PG   NBIAS  NSENSE  PBIAS  VOUT  ldo_adaptive_bias
 XCOMP  EAO  VOUT VSS                             ldo_compensation
 XFEED  VIN  VSS  NBIAS EAO  PG                   ldo_supply_feedforward
-XBST   VIN  VSS  VREF  VFB  NBIAS  VOUT  TAIL  PG  EAO  ldo_transient_boost
+XBST   VIN  VSS  VREF  VFB  NBIAS  VOUT  TAIL  PG  ldo_transient_boost
 
 .ends ldo_core

@@ -1,10 +1,10 @@
 * ==============================================================================
-* ldo_transient_boost.spice  window detector on VFB: clamp, pass-gate drive, tail boost
+* ldo_transient_boost.spice  window detector on VFB: clamp, pass-gate sink, tail boost
 * ==============================================================================
 * Inside the window both detectors are off, so the loop's small-signal
 * response is that of the amplifier alone.
 
-.subckt ldo_transient_boost VIN VSS VREF VFB NBIAS VOUT TAIL PG EAO
+.subckt ldo_transient_boost VIN VSS VREF VFB NBIAS VOUT TAIL PG
 
 * replica error pair
 XM1   DA    VFB   RT    VSS  sg13_hv_nmos  w=80u  l=2u   ng=8   ; 160 um2 for about 1 mV offset, W/L 40 keeps it in weak inversion
@@ -21,18 +21,14 @@ XM7   XO    NBIAS VSS   VSS  sg13_hv_nmos  w=8.0u l=4u   ng=2   ; threshold 4 uA
 XM8   XO    XO    VSS   VSS  sg13_hv_nmos  w=1u   l=0.5u ng=1   ; takes the excess over the threshold; small, so XO is fast
 XR3   XO    VSS   VSS   rhigh  w=0.5u  l=740u  b=0              ; 2 MOhm: soaks up a mismatch excess, so the clamp stays off at rest
 XM9   TAIL  XO    VSS   VSS  sg13_hv_nmos  w=24u  l=0.5u ng=4   ; 24 x the excess: more tail while EAO must rise
-XM10  VOUT  XO    VSS   VSS  sg13_hv_nmos  w=200u l=0.5u ng=20  ; 200 x: a third of the earlier clamp, so its gate no longer holds XO back
-XM17  XP    XO    VSS   VSS  sg13_hv_nmos  w=8u   l=0.5u ng=2   ; 8 x the excess into the pass-gate pull-up
-XM18  XP    XP    VIN   VIN  sg13_hv_pmos  w=4u   l=0.5u ng=1
-XM19  PG    XP    VIN   VIN  sg13_hv_pmos  w=40u  l=0.5u ng=4   ; 80 x the excess lifts PG on a release; 240 x rang after 300 ns edges
+XM10  VOUT  XO    VSS   VSS  sg13_hv_nmos  w=600u l=0.5u ng=60  ; 600 x: about 1 mA clamp 90 mV over, for the last tens of ns of a release
 
 * under detector: VOUT below the window
 XM11  XU    DB    VIN   VIN  sg13_hv_pmos  w=16u  l=1u   ng=2   ; two copies of the VREF side: twice the current that charges XU on a fast fall
 XM12  XU    NBIAS VSS   VSS  sg13_hv_nmos  w=16u  l=3.8u ng=4   ; threshold about 1.24 x the copies at rest: clears the amplifier's offset over mismatch at ss_cold
 XM13  XU    XU    VSS   VSS  sg13_hv_nmos  w=1u   l=0.5u ng=1   ; takes the excess over the threshold
 XM14  TAIL  XU    VSS   VSS  sg13_hv_nmos  w=6u   l=0.5u ng=1   ; 6 x the excess of the two copies: more tail while EAO must fall; 12 x lowered the step's floor
-XM20  EAO   XU    VSS   VSS  sg13_hv_nmos  w=1u   l=0.5u ng=1   ; 1 x the excess: brings EAO back to the follower after a fast ramp; 4 x overshot at 0 pF
-XM15  PG    XU    VSS   VSS  sg13_hv_nmos  w=10u  l=0.5u ng=2   ; 10 x: pass-gate sink for 300 ns steps; 20 x held a limit cycle after a fast ramp
+XM15  PG    XU    VSS   VSS  sg13_hv_nmos  w=5u   l=0.5u ng=1   ; 5 x: about 25 uA pass-gate sink 90 mV under with the two copies; more rings at 200 pF
 
 * VOUT floor
 * When VREF arrives late, the under detector pulls EAO and DB down fast, and

@@ -192,3 +192,13 @@ The noise bench drives the macro as the psrr bench does, with 200 pF on VOUT and
 | ff_hot  | 10 mA | 216.0 nV/rtHz | 42.2 nV/rtHz | 23.66 uV rms     |
 
 The shares come from the same bench with the core's schematic, which gives totals within 1 % of the extraction. The error amplifier's input pair XM1 and XM2, mostly flicker noise, carries 35 % to 40 % of the noise power at 1 mA and 55 % to 64 % at 10 mA. At 1 mA the supply feedforward's devices XM1, XM4, XM8 and XM11 carry another 41 %, which falls to 6 % or 7 % at 10 mA. The divider's top unit XR1 appears at VOUT with unity gain and carries 8 % to 15 % at 1 mA and 13 % to 25 % at 10 mA, and the poly resistors together carry 9 % to 28 % over the corners and loads. No row judges output noise.
+
+## 27. Three attempts at the fast edges
+
+The startup bench now takes its ramp time (tramp, 10 us by default) and the fullstep bench its edge time (tedge, 1 us by default), and both print a ring-down figure (ring_us, from the end of the ramp or of each edge to the last sample outside 1 % of the final value). The own rows startup_fast_peak, startup_fast_time, startup_fast_ring, fastedge_high, fastedge_low and fastedge_ring judge a 1.5 us ramp and 300 ns load edges at every corner, and the loop bench breaks the loop at PG with either detector of the transient boost held 3 uA past its threshold (held_over_margin, held_under_margin). Three changes of the transient boost were tried against them. Each was taken back, so the boost is that of section 22, and the rows that it misses stay listed in signoff/pending with the figures of this revision's signoff run.
+
+1. Slope detectors. The replica pair was replaced by two detectors that see VOUT through a capacitor into a gate biased by a resistor from the NBIAS mirror (1 pF and 200 kOhm over, 2 pF and 100 kOhm under), so that their thresholds are mirror ratios and do not move with the amplifier's offset. At 300 ns edges (schematic, signoff sim, three corners, 0 pF and 200 pF) the release peak rose to 1.4234 V to 1.5236 V and the step's floor fell to 0.9496 V at ff_hot and 200 pF, against 1.3533 V to 1.3807 V and 0.9954 V with the window detector. The 1 us step read 1.3811 V at tt, past the fullstep_high row. A 200 ns high-pass lets the gate follow only 0.2 V of a 0.32 V rise over 300 ns, and a W/L 1 device at 2 uA sits in moderate inversion, so the excess that reaches XO stays a few microamperes. A longer time constant would hold a start-up ramp back at the detector's threshold slope.
+2. Stronger outputs on the window detector (schematic, signoff sim). A PMOS pull-up on PG driven from XO (80 x the excess), the gate sink at 10 x and 20 x, XC2 at 3 pF and 5 pF, the clamp at 200 x and 1200 x, the over tail boost at 48 x and an EAO sink driven from XU were tried one by one. The best set held the 300 ns step at every corner but ff_hot and 0 pF (1.0302 V to 1.3303 V there). The clamp at 1200 x made the release worse (1.4483 V at ff_hot), because its gate loads XO. The gate sink at 20 x set up a relay oscillation between the detectors after a 1.5 us ramp at 50 uA (VOUT between 1.14 V and 1.25 V for 7 us at ss_cold and 200 pF). The over tail boost at 48 x latched the loop at 2.3 V and ff_hot (VOUT 2.2758 V on the dc bench), and a larger feedforward into PG, which held the ramp's peak at 200 pF, raised the quiescent current to 43.89 uA at tt.
+3. The best set of attempt 2 drawn and extracted (commit c0dbd42, DRC clean and LVS matching, 85,873 um²): a PG pull-up at 80 x from XO, the gate sink at 10 x, an EAO sink at 1 x from XU, and the clamp at 200 x. signoff run read 0.9859 V to 1.3361 V with 300 ns edges (ff_hot), a ramp peak of 1.4367 V (tt, 200 pF, 50 uA), a ring-down of 6.45 us (ss_cold, 200 pF, 50 uA), 98 nA of PG pull-up at rest at ff_hot (the XO node rests near 0.14 V there), a held-under loop that encircles -1 at 50 uA and 0 pF and a held-over margin of 35.28 deg, and it broke the locked model_undershoot row (23.79 % at ff_hot). The extraction moved the fast step's floor at ff_hot and 200 pF from 1.0563 V on the schematic to 0.9859 V.
+
+The review of attempt 3's netlists (design review, section 9) traced the rest of it to the window detector itself. The under detector's 2 pF from VOUT into DB also charges on a supply rise, so it sinks PG while PG must follow VIN up, and the detectors' thresholds, 15 mV to 31 mV at VFB, sit inside the amplifier's offset spread at ff and -40 C. A detector whose current comes from the slope of VOUT alone, fed into a low-impedance current input rather than a gate, with its slew kept out of the supply path, is the direction that these runs leave.
