@@ -45,6 +45,18 @@ XRT2   rtl   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=6u   l=0.5u ng=1    ; tail b
 XRPG   rpg   xdut.xcore.xbst_xu 0 0 sg13_hv_nmos  w=5u   l=0.5u ng=1    ; pass-gate sink, XM15
 
 * ------------------------------------------------------------------------------
+* distance from threshold
+* ------------------------------------------------------------------------------
+* A current swept into each detector's excess node, with the loop closed,
+* turns the detector on once it has made up what the copy lacks of the
+* threshold. The current at which the pass-gate sink reaches 1 uA (under) or
+* the clamp 10 uA (over) is the detector's distance from its threshold at
+* rest, with every device's own mismatch draw.
+
+IDU    0     xdut.xcore.xbst_xu  dc 0
+IDO    0     xdut.xcore.xbst_xo  dc 0
+
+* ------------------------------------------------------------------------------
 * operating point and figures
 * ------------------------------------------------------------------------------
 * The loop holds VFB a few millivolts off VREF, and mismatch moves both the
@@ -66,6 +78,18 @@ print rest_tail_na
 print rest_clamp_ua
 print rest_offset_mv
 print ground_ua
+
+dc idu 0 20u 50n
+let sink = -i(vrpg)
+meas dc under_at when sink=1e-6
+let under_margin_ua = under_at * 1e6
+print under_margin_ua
+
+dc ido 0 20u 50n
+let clamp = -i(vrcl)
+meas dc over_at when clamp=10e-6
+let over_margin_ua = over_at * 1e6
+print over_margin_ua
 .endc
 
 .end
