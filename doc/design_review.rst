@@ -272,7 +272,7 @@ The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measu
      - At the ss_cold_bcs crossing and 200 pF, the full load step's release peak reaches 1.3225 V in one of 30 mismatch samples (1.3016 V without mismatch), above the 1.32 V limit of the sg13_lv domain.
      - high
      - Open. Doubling the over detector's copy and threshold lowered the peak to 1.2601 V in a scratch run, but lost the loop at 2.3 V and ff_hot in the dc bench and raised the quiescent current to 46.3 uA; it was reverted (design notes, section 20).
-     - ``signoff sim build/crossings/crossings.toml fullstep --corner ss_cold_bcs --at cload=200p --samples 30``: 1.2702 V to 1.3225 V.
+     - runs/crossings.txt (make crossings), release peak over mismatch: 1.2702 V to 1.3225 V over 30 samples, sample 8 above 1.32 V.
    * - E10
      - The under detector's window at ss_cold has a thin margin against the amplifier's offset (VFB 1.7 mV below VREF on average, 2.7 mV one sigma, at ss_cold, 50 uA, 3.6 V): on another netlist's mismatch draws, one of 30 samples at ss_cold, 50 uA, 3.6 V had it on at rest with 564 nA of gate sink.
      - medium

@@ -4,19 +4,26 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source tcl/toml.tcl
 source tcl/simout.tcl
-package require csv
 
 set config    signoff/kusadaptldo.toml
 set generated build/mismatch/mismatch.toml
 set record    runs/mismatch.txt
 set cores     2
 set samples   30
-set rows {
-    phase_margin psrr_10k startup_peak undershoot
-    linestep_high linestep_low fullstep_high fullstep_low
+
+#   row            figure
+set figures {
+    phase_margin   loop.pm_deg
+    psrr_10k       psrr.psrr_10k_db
+    startup_peak   startup.peak_v
+    undershoot     loadstep.undershoot_mv
+    linestep_high  linestep.vout_max
+    linestep_low   linestep.vout_min
+    fullstep_high  fullstep.vout_max
+    fullstep_low   fullstep.vout_min
 }
+set rows [dict keys $figures]
 
 set failures {}
 set lines [list \
@@ -72,22 +79,6 @@ proc number {value} {
     format %.5g $value
 }
 
-# Rows of a values.csv as a list of {row where value}.
-proc values {path} {
-    set result {}
-    if {![file isfile $path]} {
-        return $result
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    foreach line [lrange [split [string trim $text] \n] 1 end] {
-        lassign [csv::split $line] name where value
-        lappend result [list $name $where $value]
-    }
-    return $result
-}
-
 # Failed runs, unparsed lines and unexplained exit codes of one command.
 proc check {label result parsed} {
     global failures
@@ -109,90 +100,70 @@ proc check {label result parsed} {
     }
 }
 
-# ------------------------------------------------------------------ rows and corners
+# ------------------------------------------------------------------ benches and corners
 
-if {[catch {set tables [toml::load $config]} message]} {
-    lappend failures "cannot read $config: $message"
+if {[catch {simout::listing $config corner build/mismatch/listing} corners]} {
+    lappend failures "cannot list the corners: $corners"
     finish
 }
-set specs [dict create]
-foreach spec [toml::select $tables spec] {
-    dict set specs [dict get $spec name] $spec
-}
-set corners {}
-foreach corner [toml::select $tables corner] {
-    lappend corners [dict get $corner name]
-}
-
 set benches {}
-foreach name $rows {
-    if {![dict exists $specs $name]} {
-        lappend failures "$config has no row $name"
-        continue
-    }
-    set bench [lindex [split [dict get $specs $name figure] .] 0]
+dict for {name figure} $figures {
+    set bench [lindex [split $figure .] 0]
     if {$bench ni $benches} {
         lappend benches $bench
     }
 }
-if {[llength $benches] == 0} {
-    finish
-}
 
 # ------------------------------------------------------------------ nominal worst case
-# Every locked corner and every case of each row, without mismatch.
+# Every locked corner and every case of each row, without mismatch. Each
+# row's verdict names its worst case, and gives the limit and unit that the
+# sampled copy takes.
 
 set command [list signoff sim $config {*}$benches --corner [join $corners ,] \
     --samples 0 -j $cores --out build/mismatch/nominal]
 set result [simout::run $command]
-check nominal $result [simout::parse [dict get $result lines] $benches]
-set nominal [values build/mismatch/nominal/spec/values.csv]
+set parsed [simout::parse [dict get $result lines] $benches]
+check nominal $result $parsed
 
 lappend lines "## Worst case of each row" "" \
     "Each row is taken where its nominal figure lies closest to, or furthest past, its limit." "" \
     [simout::describe $result] ""
 
 set table [list {row limit nominal where}]
+set specs [dict create]
 set groups [dict create]
 foreach name $rows {
-    if {![dict exists $specs $name]} continue
-    set spec [dict get $specs $name]
-    set found {}
-    foreach entry $nominal {
-        lassign $entry row where value
-        if {$row eq $name && [string is double -strict $value]} {
-            lappend found [list $value $where]
-        }
-    }
-    if {[llength $found] == 0} {
-        lappend failures "nominal run gave no value of $name"
-        lappend table [list $name [limit $spec] FAILED -]
+    if {[catch {simout::rowVerdict [dict get $parsed rows] $name} verdict]} {
+        lappend failures "nominal run: $verdict"
+        lappend table [list $name - FAILED -]
         continue
     }
-    set low [lindex $found 0]
-    foreach pair $found {
-        if {[margin $spec [lindex $pair 0]] < [margin $spec [lindex $low 0]]} {
-            set low $pair
-        }
+    set spec [dict create figure [dict get $figures $name] \
+        [dict get $verdict bound] [dict get $verdict limit] \
+        nominal [dict get $verdict value] where [dict get $verdict where]]
+    if {[dict get $verdict unit] ne ""} {
+        dict set spec unit [dict get $verdict unit]
     }
-    lassign $low value where
-    dict set specs $name nominal $value
-    dict set specs $name where $where
+    dict set specs $name $spec
     set bench [lindex [split [dict get $spec figure] .] 0]
-    dict lappend groups [list $bench $where] $name
-    lappend table [list $name [limit $spec] [number $value] $where]
+    dict lappend groups [list $bench [dict get $spec where]] $name
+    lappend table [list $name [limit $spec] [number [dict get $spec nominal]] [dict get $spec where]]
 }
 lappend lines {*}[simout::columns $table] ""
+if {[dict size $groups] == 0} {
+    finish
+}
 
 # ------------------------------------------------------------------ mismatch rows
-# --samples draws samples only for rows that have a samples key, so each row is
-# copied into a configuration of its own with samples, corner and case set.
-# signoff takes vdd and temp as numbers only, and spice parameters are written
-# as strings like the project's own rows.
+# signoff judges samples only under rows that have a samples key, so each row
+# is written again, with its figure and the limit that its verdict gave, into a
+# configuration of its own with samples, corner and case set. signoff takes vdd
+# and temp as numbers only, and spice parameters are written as strings like
+# the project's own rows.
 
 file mkdir [file dirname $generated]
 set stream [open $generated w]
-puts $stream "# Written by tcl/mismatch.tcl from $config; do not edit."
+puts $stream "# Written by tcl/mismatch.tcl from the verdicts of $config; do not edit."
 puts $stream "include = [quote $config]"
 dict for {key names} $groups {
     lassign $key bench where
@@ -262,7 +233,7 @@ dict for {key names} $groups {
 
         # every value of each sample, then the worst of each
         set bySample [dict create]
-        foreach entry [values $out/spec/values.csv] {
+        foreach entry [simout::values $out/spec/values.csv] {
             lassign $entry row place value
             if {$row ne "${name}_samples" || ![regexp {^(.*) sample (\d+)$} $place -> case sample]} continue
             if {![string is double -strict $value]} {

@@ -6,13 +6,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source tcl/model.tcl
 source tcl/simout.tcl
-source tcl/toml.tcl
 
 set config    signoff/kusadaptldo.toml
 set build     build/plots
 set generated $build/plots.toml
 set folder    doc/plots
-set cores     3
+set cores     2
 set corners   {tt ss_cold ff_hot}
 set origin    "extracted core, schematic pass device and divider"
 set named     "[join [lrange $corners 0 end-1] {, }] and [lindex $corners end]"
@@ -23,26 +22,19 @@ proc fail {message} {
 }
 
 # ------------------------------------------------------------------ corners
+# Supplies and temperatures are read from the decks that signoff writes, the
+# supply from runs at the corner's own.
 
-if {[catch {toml::load $config} tables]} {
-    fail "cannot read $config: $tables"
-}
 set supplies     [dict create]
 set temperatures [dict create]
-foreach corner [toml::select $tables corner] {
-    dict set supplies     [dict get $corner name] [dict get $corner vdd]
-    dict set temperatures [dict get $corner name] [dict get $corner temp]
-}
-foreach corner $corners {
-    if {![dict exists $supplies $corner]} {
-        fail "$config has no corner $corner"
-    }
-}
 
 # A corner as the legend shows it, at its own supply unless one is given.
 proc label {corner {vdd ""}} {
     global supplies temperatures
     if {$vdd eq ""} {
+        if {![dict exists $supplies $corner]} {
+            fail "no run at the own supply of $corner"
+        }
         set vdd [dict get $supplies $corner]
     }
     return "$corner, $vdd V, [dict get $temperatures $corner] C"
@@ -51,14 +43,16 @@ proc label {corner {vdd ""}} {
 # ------------------------------------------------------------------ decks
 # Each copy writes its waveforms as an ASCII raw file right after the
 # analysis. The benches themselves write none, and CI runs them unchanged.
+# A copy's bench table repeats the keys of the project's bench other than
+# name and deck, so a change there must be made here too.
 
-#   bench      copy            vectors
+#   bench      copy            vectors            keys
 set copies {
-    fullstep   fullstep_wave   {v(vout) v(prof)}
-    linestep   linestep_wave   {v(vout) v(vin)}
-    startup    startup_wave    {v(vout) v(vin)}
-    psrr       psrr_wave       {v(vout)}
-    dc         dc_wave         {v(vout)}
+    fullstep   fullstep_wave   {v(vout) v(prof)}  {}
+    linestep   linestep_wave   {v(vout) v(vin)}   {}
+    startup    startup_wave    {v(vout) v(vin)}   {}
+    psrr       psrr_wave       {v(vout)}          {}
+    dc         dc_wave         {v(vout)}          {as_printed = ["load_reg_mv"]}
 }
 
 proc copyDeck {bench copy vectors} {
@@ -101,18 +95,13 @@ proc copyDeck {bench copy vectors} {
     return $path
 }
 
-# The bench's table under a new name and deck, so that no row judges it.
-proc benchTable {bench copy deck} {
-    global tables config
-    foreach table $tables {
-        if {[dict get $table header] eq "bench" && [dict get $table keys name] eq $bench} {
-            set text [toml::body $table]
-            regsub -line {^name\s*=.*$} $text "name = \"$copy\"" text
-            regsub -line {^deck\s*=.*$} $text "deck = \"$deck\"" text
-            return $text
-        }
+# A bench table under the copy's name, so that no row judges it.
+proc benchTable {copy deck keys} {
+    set lines [list {[[bench]]} "name = \"$copy\"" "deck = \"$deck\""]
+    if {$keys ne ""} {
+        lappend lines $keys
     }
-    fail "$config has no bench $bench"
+    join $lines \n
 }
 
 # ------------------------------------------------------------------ configuration
@@ -121,24 +110,17 @@ file delete -force $build
 file mkdir [file join $build decks] [file join $build data] $folder
 
 set benches [list "# Written by tcl/plots.tcl; do not edit." "include = \"$config\""]
-foreach {bench copy vectors} $copies {
-    lappend benches [benchTable $bench $copy [copyDeck $bench $copy $vectors]]
+foreach {bench copy vectors keys} $copies {
+    lappend benches [benchTable $copy [copyDeck $bench $copy $vectors] $keys]
 }
 
 # The loop bench writes its own raw files and is run as it stands.
-lappend benches [benchTable loop loop_wave benches/loop.sp]
+lappend benches [benchTable loop_wave benches/loop.sp {post = "tclsh tcl/loop_post.tcl"}]
 
 # The supply steps never use {vdd}, and signoff runs such a deck only under a
-# row that gives the reason. A stretch row takes the reason of the project's.
-set reason ""
-foreach row [toml::select $tables spec] {
-    if {[dict get $row figure] eq "linestep.vout_max" && [dict exists $row reason]} {
-        set reason [dict get $row reason]
-    }
-}
-if {$reason eq ""} {
-    fail "$config has no row on linestep.vout_max with a reason"
-}
+# row that gives the reason. A stretch row takes the reason of the project's
+# linestep rows.
+set reason "the bench steps VIN over the whole supply range, so the corner's own supply is not used"
 lappend benches [join [list \
     {[[spec]]} \
     {name    = "linestep_wave_high"} \
@@ -160,7 +142,7 @@ if {[catch {exec signoff validate $generated 2>@1} message]} {
 # Runs one bench at the three corners and returns its cases, each a dict of
 # corner, folder, figures and the parameters that --at set.
 proc simulate {bench settings} {
-    global generated build cores corners
+    global generated build cores corners supplies temperatures
     set out [file join $build run $bench]
     set command [list signoff sim $generated $bench --corner [join $corners ,] \
         {*}$settings --samples 0 -j $cores --out $out]
@@ -195,6 +177,13 @@ proc simulate {bench settings} {
         foreach setting [lrange $where 1 end] {
             lassign [split $setting =] name value
             dict set case $name $value
+        }
+        if {[catch {simout::corner [file join $directory run.sp]} setting]} {
+            fail $setting
+        }
+        dict set temperatures [dict get $run corner] [dict get $setting temp]
+        if {![dict exists $case vdd]} {
+            dict set supplies [dict get $run corner] [dict get $setting vdd]
         }
         lappend cases $case
     }

@@ -96,6 +96,115 @@ proc simout::folder {out bench where} {
     file join $out spec $bench [string map {" " _ = _} $where]
 }
 
+# One row's verdict line as a dict: row, verdict (met or missed), status (the
+# words before the colon), value, unit, bound (min or max), limit, where, sample
+# ("" without mismatch), count, least and greatest. Any other line is an error.
+proc simout::verdict {line} {
+    if {![regexp {^row (\S+), ((met|missed)[^:]*): (.*)$} $line -> row status verdict rest]} {
+        error "not a row's verdict: $line"
+    }
+    set count ""
+    set least ""
+    set greatest ""
+    regsub {, \d+ outside$} $rest "" rest
+    regexp {^(.*); (\d+) values? from (\S+) to (\S+)$} $rest -> rest count least greatest
+    set sample ""
+    regexp {^(.*) sample (\d+)$} $rest -> rest sample
+    if {![regexp {^(\S+)(?: (\S+))? \((at least|at most) (\S+)\) at (.+)$} $rest \
+            -> value unit words limit where]
+            || ![string is double -strict $value] || ![string is double -strict $limit]} {
+        error "no value, limit and case in: $line"
+    }
+    dict create row $row verdict $verdict status $status value $value unit $unit \
+        bound [expr {$words eq "at least" ? "min" : "max"}] limit $limit where $where \
+        sample $sample count $count least $least greatest $greatest
+}
+
+# The verdict of one row among a command's verdict lines, with the line itself
+# under the key line.
+proc simout::rowVerdict {rows name} {
+    set line [lsearch -inline -glob $rows "row $name, *"]
+    if {$line eq ""} {
+        error "signoff judged no row $name"
+    }
+    dict merge [simout::verdict $line] [dict create line $line]
+}
+
+# A limit as the records write it, "at least 45 deg" or "at most 1.32 V".
+proc simout::limitText {verdict} {
+    set words [expr {[dict get $verdict bound] eq "min" ? "at least" : "at most"}]
+    string trimright "$words [dict get $verdict limit] [dict get $verdict unit]"
+}
+
+# Least, greatest and sigma of a figure on a mismatch line ("a..b(sigma s)").
+# A part that was not printed comes back as "".
+proc simout::spread {printed} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "^($number)(?:\\.\\.($number))?(?:\\(sigma ($number)\\))?\$" $printed \
+            -> least greatest sigma]} {
+        error "not a figure's spread: $printed"
+    }
+    if {$greatest eq ""} {
+        set greatest $least
+    }
+    list $least $greatest $sigma
+}
+
+# Rows of a values.csv as a list of {row where value}.
+proc simout::values {path} {
+    package require csv
+    set result {}
+    if {![file isfile $path]} {
+        return $result
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    foreach line [lrange [split [string trim $text] \n] 1 end] {
+        lassign [csv::split $line] name where value
+        lappend result [list $name $where $value]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# configurations as signoff names them
+# ------------------------------------------------------------------------------
+
+# Benches (kind bench) or corners (kind corner) of a configuration, in its
+# order. signoff names them all when asked for one that the configuration
+# lacks, so "?" is asked for and the list is read from the refusal.
+proc simout::listing {config kind out} {
+    if {$kind eq "bench"} {
+        set command [list signoff sim $config ? --samples 0 --out $out]
+    } else {
+        set bench [lindex [simout::listing $config bench $out] 0]
+        set command [list signoff sim $config $bench --corner ? --samples 0 --out $out]
+    }
+    catch {exec {*}$command 2>@1} output
+    if {![regexp -line "there is no $kind \\?; there are:? (.+)\$" $output -> names]} {
+        error "[join $command { }] named no ${kind}s: $output"
+    }
+    split [string map {", " \x1f} [string trim $names]] \x1f
+}
+
+# Process, vdd, temp, res, cap and hbt of a run, from its deck's first line
+# ("* run at ss, 2.5 V, -40 C, res bcs, cap bcs, hbt bcs"). Passives that the
+# corner leaves at the kit's default come back as "-".
+proc simout::corner {deck} {
+    set stream [open $deck]
+    set first [gets $stream]
+    close $stream
+    if {![regexp {^\* run at (\w+), (\S+) V, (\S+) C(.*)$} $first -> process vdd temp rest]} {
+        error "$deck: no corner in its first line: $first"
+    }
+    set result [dict create process $process vdd $vdd temp $temp res - cap - hbt -]
+    foreach {-> key value} [regexp -all -inline {, (res|cap|hbt) (\w+)} $rest] {
+        dict set result $key $value
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # figures of one run
 # ------------------------------------------------------------------------------
