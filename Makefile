@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= $(or $(wildcard .venv/bin/python),$(PYTHON_EXE),python3)
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim check test signoff layout picture model records review crossings mismatch datasheet plots clean
+.PHONY: all sim check test signoff layout picture model records review crossings mismatch yield datasheet plots clean
 
 # whole circuit at the typical corner
 all: layout
@@ -61,6 +61,10 @@ crossings: layout
 # mismatch samples at each row's worst case, written to runs/mismatch.txt
 mismatch: layout
 	tclsh tcl/mismatch.tcl
+
+# rest bench over 200 mismatch samples at each corner's worst case, written to runs/yield.txt
+yield: layout
+	tclsh tcl/yield.tcl
 
 # datasheet tables from signoff run on every configuration, written into doc/datasheet.md and README.md
 datasheet: layout

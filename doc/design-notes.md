@@ -175,3 +175,15 @@ The plots run copies of the benches through a generated configuration that inclu
 ## 25. Edges faster than the own rows
 
 The own rows hold VOUT between 1.05 V and 1.32 V for load edges of 1 us and supply ramps of 10 us. Scratch runs of copies of the fullstep and startup decks on this revision, with 300 ns load edges and a 1.5 us supply ramp (signoff sim, extracted core, three corners, 0 pF and 200 pF), show that faster edges are not held. The full-range load step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, 1.0398 V to 1.3690 V at ss_cold and 200 pF, and 1.0428 V to 1.3533 V at tt and 0 pF. The fast ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF, 1.3315 V at tt and 200 pF and 1.3098 V at ss_cold and 0 pF, while at 10 mA it stays at or below 1.2005 V, and every case settles within 6 us. The transient boost acts only once VFB has left its window and drives its outputs through its replica pair, so it starts late on a fast edge, and at light load nothing but the load, the divider and the clamp takes the charge that a fast ramp leaves on VOUT. No row judges these cases yet, and signoff/pending lists them.
+
+## 26. Records read from signoff's output
+
+The crossings, mismatch and yield records and the plots take their benches, corners, limits and worst cases from what signoff sim prints, and the TOML reader that the scripts shared was removed. Four points came up on the way.
+
+runs/crossings.toml includes signoff/kusadaptldo.toml and adds six corners. signoff accepts new corners in an including file, but refuses a corner that repeats an included corner's name with other settings ("corner ss_cold: res is already set, to another value, by an included file", signoff validate of a scratch file), so the crossings keep names apart from the locked corners.
+
+signoff sim's --corner stands in for every row's corners, so the included rows are judged at the crossings under their own names, function_typical among them. The crossings file's five copies of the project's rows were therefore dropped. The record's rows now carry the project's names, with the same values as before (make crossings).
+
+--samples runs every named bench over the samples and prints each figure's spread, but it judges samples only under rows with a samples key, and the other rows stay nominal. The 30-sample runs at the crossings in sections 18 and 20 were read from that spread. The release peak of section 20 is now judged by two sampled rows in runs/crossings.toml, and the record reads 1.3225 V in sample 8 against 1.32 V (missed) and at worst 1.0936 V (sample 30) against 1.05 V.
+
+At ss_cold the rest rows read about 1.50 pA of gate sink and 0.51 pA of tail boost in all four cases over 30 samples. The first yield run took the case where one row came closest to its limit and picked 10 mA and 2.5 V by 0.1 fA, so the case is now picked by the sum of the rows' shares of their limits, which gives 50 uA and 3.6 V at every corner (make yield). In that run sample 68 at ss_cold found its operating point only through ngspice's transient fallback, after gmin and source stepping failed, and its replicas read -0.208 nA of clamp current and -4.75 pA of tail boost. A scratch rerun of the sample's deck put XO at 0.098 V and XU at 0.152 V, with the replicas' drains above their sources, where no current can flow backwards at DC, so the readings come from the fallback's point. The record names such samples. Over the 200 samples at ss_cold, 50 uA and 3.6 V, the case of section 20's last point, VFB sat at most 12.2 mV below VREF (sample 192) and the gate sink reached 33.2 pA (sample 173), and every rest row holds in every sample at the three corners.
