@@ -174,7 +174,7 @@ The plots run copies of the benches through a generated configuration that inclu
 
 ## 25. Edges faster than the own rows
 
-The own rows hold VOUT between 1.05 V and 1.32 V for load edges of 1 us and supply ramps of 10 us. Scratch runs of copies of the fullstep and startup decks on this revision, with 300 ns load edges and a 1.5 us supply ramp (signoff sim, extracted core, three corners, 0 pF and 200 pF), show that faster edges are not held. The full-range load step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, 1.0398 V to 1.3690 V at ss_cold and 200 pF, and 1.0428 V to 1.3533 V at tt and 0 pF. The fast ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF, 1.3315 V at tt and 200 pF and 1.3098 V at ss_cold and 0 pF, while at 10 mA it stays at or below 1.2005 V, and every case settles within 6 us. The transient boost acts only once VFB has left its window and drives its outputs through its replica pair, so it starts late on a fast edge, and at light load nothing but the load, the divider and the clamp takes the charge that a fast ramp leaves on VOUT. No row judges these cases yet, and signoff/pending lists them.
+The own rows hold VOUT between 1.05 V and 1.32 V for load edges of 1 us and supply ramps of 10 us. Scratch runs of copies of the fullstep and startup decks on this revision, with 300 ns load edges and a 1.5 us supply ramp (signoff sim, extracted core, three corners, 0 pF and 200 pF), show that faster edges are not held. The full-range load step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, 1.0398 V to 1.3690 V at ss_cold and 200 pF, and 1.0428 V to 1.3533 V at tt and 0 pF. The fast ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF, 1.3315 V at tt and 200 pF and 1.3098 V at ss_cold and 0 pF, while at 10 mA it stays at or below 1.2005 V, and every case settles within 6 us. The transient boost acts only once VFB has left its window and drives its outputs through its replica pair, so it starts late on a fast edge, and at light load nothing but the load, the divider and the clamp takes the charge that a fast ramp leaves on VOUT. No row judged these cases then. Section 27 gives the rows that now judge them and the attempts made against them.
 
 ## 26. Output noise and the poly resistors
 
@@ -195,10 +195,22 @@ The shares come from the same bench with the core's schematic, which gives total
 
 ## 27. Three attempts at the fast edges
 
-The startup bench now takes its ramp time (tramp, 10 us by default) and the fullstep bench its edge time (tedge, 1 us by default), and both print a ring-down figure (ring_us, from the end of the ramp or of each edge to the last sample outside 1 % of the final value). The own rows startup_fast_peak, startup_fast_time, startup_fast_ring, fastedge_high, fastedge_low and fastedge_ring judge a 1.5 us ramp and 300 ns load edges at every corner, and the loop bench breaks the loop at PG with either detector of the transient boost held 3 uA past its threshold (held_over_margin, held_under_margin). Three changes of the transient boost were tried against them. Each was taken back, so the boost is that of section 22, and the rows that it misses stay listed in signoff/pending with the figures of this revision's signoff run.
+The startup bench now takes its ramp time (tramp, 10 us by default) and the fullstep bench its edge time (tedge, 1 us by default), and both print a ring-down figure (ring_us, from the end of the ramp or of each edge to the last sample outside 1 % of the final value). The own rows startup_fast_peak, startup_fast_time, startup_fast_ring, fastedge_high, fastedge_low and fastedge_ring judge a 1.5 us ramp and 300 ns load edges at every corner, and the loop bench breaks the loop at PG with either detector of the transient boost held 3 uA past its threshold (held_over_margin, held_under_margin). Three changes of the transient boost were tried against them. Each was taken back, so the boost is that of the drawn core (sections 15 to 21), and the rows that it misses stay listed in signoff/pending with the figures of this revision's signoff run.
 
 1. Slope detectors. The replica pair was replaced by two detectors that see VOUT through a capacitor into a gate biased by a resistor from the NBIAS mirror (1 pF and 200 kOhm over, 2 pF and 100 kOhm under), so that their thresholds are mirror ratios and do not move with the amplifier's offset. At 300 ns edges (schematic, signoff sim, three corners, 0 pF and 200 pF) the release peak rose to 1.4234 V to 1.5236 V and the step's floor fell to 0.9496 V at ff_hot and 200 pF, against 1.3533 V to 1.3807 V and 0.9954 V with the window detector. The 1 us step read 1.3811 V at tt, past the fullstep_high row. A 200 ns high-pass lets the gate follow only 0.2 V of a 0.32 V rise over 300 ns, and a W/L 1 device at 2 uA sits in moderate inversion, so the excess that reaches XO stays a few microamperes. A longer time constant would hold a start-up ramp back at the detector's threshold slope.
 2. Stronger outputs on the window detector (schematic, signoff sim). A PMOS pull-up on PG driven from XO (80 x the excess), the gate sink at 10 x and 20 x, XC2 at 3 pF and 5 pF, the clamp at 200 x and 1200 x, the over tail boost at 48 x and an EAO sink driven from XU were tried one by one. The best set held the 300 ns step at every corner but ff_hot and 0 pF (1.0302 V to 1.3303 V there). The clamp at 1200 x made the release worse (1.4483 V at ff_hot), because its gate loads XO. The gate sink at 20 x set up a relay oscillation between the detectors after a 1.5 us ramp at 50 uA (VOUT between 1.14 V and 1.25 V for 7 us at ss_cold and 200 pF). The over tail boost at 48 x latched the loop at 2.3 V and ff_hot (VOUT 2.2758 V on the dc bench), and a larger feedforward into PG, which held the ramp's peak at 200 pF, raised the quiescent current to 43.89 uA at tt.
 3. The best set of attempt 2 drawn and extracted (commit c0dbd42, DRC clean and LVS matching, 85,873 um²): a PG pull-up at 80 x from XO, the gate sink at 10 x, an EAO sink at 1 x from XU, and the clamp at 200 x. signoff run read 0.9859 V to 1.3361 V with 300 ns edges (ff_hot), a ramp peak of 1.4367 V (tt, 200 pF, 50 uA), a ring-down of 6.45 us (ss_cold, 200 pF, 50 uA), 98 nA of PG pull-up at rest at ff_hot (the XO node rests near 0.14 V there), a held-under loop that encircles -1 at 50 uA and 0 pF and a held-over margin of 35.28 deg, and it broke the locked model_undershoot row (23.79 % at ff_hot). The extraction moved the fast step's floor at ff_hot and 200 pF from 1.0563 V on the schematic to 0.9859 V.
 
 The review of attempt 3's netlists (design review, section 9) traced the rest of it to the window detector itself. The under detector's 2 pF from VOUT into DB also charges on a supply rise, so it sinks PG while PG must follow VIN up, and the detectors' thresholds, 15 mV to 31 mV at VFB, sit inside the amplifier's offset spread at ff and -40 C. A detector whose current comes from the slope of VOUT alone, fed into a low-impedance current input rather than a gate, with its slew kept out of the supply path, is the direction that these runs leave.
+
+## 28. Records read from signoff's output
+
+The crossings, mismatch and yield records and the plots take their benches, corners, limits and worst cases from what signoff sim prints, and the TOML reader that the scripts shared was removed. Four points came up on the way.
+
+runs/crossings.toml includes signoff/kusadaptldo.toml and adds six corners. signoff accepts new corners in an including file, but refuses a corner that repeats an included corner's name with other settings ("corner ss_cold: res is already set, to another value, by an included file", signoff validate of a scratch file), so the crossings keep names apart from the locked corners.
+
+signoff sim's --corner stands in for every row's corners, so the included rows are judged at the crossings under their own names, function_typical among them. The crossings file's five copies of the project's rows were therefore dropped. The record's rows now carry the project's names, with the same values as before (make crossings).
+
+--samples runs every named bench over the samples and prints each figure's spread, but it judges samples only under rows with a samples key, and the other rows stay nominal. The 30-sample runs at the crossings in sections 18 and 20 were read from that spread. The release peak of section 20 is now judged by two sampled rows in runs/crossings.toml, and the record reads 1.3225 V in sample 8 against 1.32 V (missed) and at worst 1.0936 V (sample 30) against 1.05 V.
+
+At ss_cold the rest rows read about 1.50 pA of gate sink and 0.51 pA of tail boost in all four cases over 30 samples. The first yield run took the case where one row came closest to its limit and picked 10 mA and 2.5 V by 0.1 fA, so the case is now picked by the sum of the rows' shares of their limits, which gives 50 uA and 3.6 V at every corner (make yield). In that run sample 68 at ss_cold found its operating point only through ngspice's transient fallback, after gmin and source stepping failed, and its replicas read -0.208 nA of clamp current and -4.75 pA of tail boost. A scratch rerun of the sample's deck put XO at 0.098 V and XU at 0.152 V, with the replicas' drains above their sources, where no current can flow backwards at DC, so the readings come from the fallback's point. The record names such samples. Over the 200 samples at ss_cold, 50 uA and 3.6 V, the case of section 20's last point, VFB sat at most 12.2 mV below VREF (sample 192) and the gate sink reached 33.2 pA (sample 173), and every rest row holds in every sample at the three corners.
