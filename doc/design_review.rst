@@ -276,8 +276,8 @@ The core was drawn (layout/ldo_core.tcl) and every row of the macro is now measu
    * - E10
      - The under detector's window at ss_cold has a thin margin against the amplifier's offset (VFB 1.7 mV below VREF on average, 2.7 mV one sigma, at ss_cold, 50 uA, 3.6 V): on another netlist's mismatch draws, one of 30 samples at ss_cold, 50 uA, 3.6 V had it on at rest with 564 nA of gate sink.
      - medium
-     - Open. On this revision's draws the rest rows hold at every corner. A wider window costs the load step's floor (design notes, sections 17 and 18).
-     - rest_gate_sink, rest_tail_boost rows.
+     - Open, stated with figures. On this revision's draws the rest rows hold at every corner over 200 samples. The rest bench sweeps a current into each detector's excess node with the loop closed, and the current that turns it on is its distance from the threshold. At ss_cold, 50 uA and 3.6 V the under detector sits 1.37 uA from its threshold on average, 0.33 uA one sigma (about 4.2 sigma), and 0.35 uA in the worst of 200 samples; the over detector 0.83 uA, 0.17 uA one sigma, and 0.39 uA at worst. A wider window costs the load step's floor (design notes, sections 17 and 18), and the offset-free detector of section 27 was taken back.
+     - rest_gate_sink, rest_tail_boost rows; runs/yield.txt (make yield).
 
 8. The model and its agreement
 ==============================

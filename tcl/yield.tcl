@@ -10,7 +10,7 @@ set config   signoff/kusadaptldo.toml
 set record   runs/yield.txt
 set bench    rest
 set corners  {tt ss_cold ff_hot}
-set cores    2
+set cores    6
 set screened 30
 set samples  200
 
