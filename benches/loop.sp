@@ -54,6 +54,7 @@ CLOAD  vout   0       {cload+1f}
 * the extracted core.
 IHOLDO 0      xdut.xcore.xbst_xo  {hold_over}
 IHOLDU 0      xdut.xcore.xbst_xu  {hold_under}
+VHOLD  held   0       {hold_over+hold_under}
 
 * injection, main loop
 VINJFB vfbamp vfbdiv  dc 0  ac 0
@@ -74,6 +75,19 @@ XDUT   vin    0       vref  ibias vout  vfbdiv vfbamp pgbuf pggate  kusadaptldo_
 set filetype=ascii
 
 op
+
+* The hold sources reach the boost through the extracted core's net names. A
+* name that the netlist lacks makes a new node, held by rshunt at exactly
+* 0 V, or at megavolts with a hold current into it, and the detector would
+* not be held. A held case then writes no raw file.
+let xo_op = v(xdut.xcore.xbst_xo)
+let xu_op = v(xdut.xcore.xbst_xu)
+let lost  = (xo_op lt 1e-6) or (xu_op lt 1e-6) or (xo_op gt v(vin)) or (xu_op gt v(vin))
+if (v(held) gt 0) and lost
+  echo "loop: the boost's excess nodes are not in this netlist"
+  quit
+end
+
 let vout_op = v(vout)
 let pg_op   = v(pggate)
 echo "operating point: VOUT $&vout_op V, PG $&pg_op V"

@@ -67,6 +67,21 @@ IDO    0     xdut.xcore.xbst_xo  dc 0
 .control
 op
 
+* The replicas and current sources reach the boost through the extracted
+* core's net names. A name that the netlist lacks makes a new node, which
+* rshunt holds at exactly 0 V (or far above VIN under the swept currents),
+* and every figure would then read as nothing at rest. The figures are printed only when both excess nodes are there.
+let rest_xo_mv = v(xdut.xcore.xbst_xo) * 1e3
+let rest_xu_mv = v(xdut.xcore.xbst_xu) * 1e3
+print rest_xo_mv
+print rest_xu_mv
+let vin_mv = v(vin) * 1e3
+let lost   = (abs(rest_xo_mv) lt 0.001) or (abs(rest_xu_mv) lt 0.001) or (rest_xo_mv gt vin_mv) or (rest_xu_mv gt vin_mv)
+if lost
+  echo "rest: the boost's excess nodes are not in this netlist, no figure printed"
+  quit
+end
+
 let rest_sink_na  = -i(vrpg) * 1e9
 let rest_tail_na  = -i(vrtl) * 1e9
 let rest_clamp_ua = -i(vrcl) * 1e6

@@ -82,22 +82,7 @@ proc number {value} {
 # Failed runs, unparsed lines and unexplained exit codes of one command.
 proc check {label result parsed} {
     global failures
-    foreach line [dict get $parsed unparsed] {
-        lappend failures "$label: unparsed line: $line"
-    }
-    set failed 0
-    foreach run [dict get $parsed runs] {
-        if {[dict get $run failed]} {
-            lappend failures "$label: [dict get $run bench] at [dict get $run where]: [dict get $run reason]"
-            incr failed
-        }
-    }
-    set missed [llength [lsearch -all -regexp [dict get $parsed rows] {^row \S+, missed}]]
-    if {[dict get $result status] < 0} {
-        lappend failures "$label: signoff sim did not run"
-    } elseif {[dict get $result status] > 0 && $failed == 0 && $missed == 0} {
-        lappend failures "$label: signoff sim exited [dict get $result status] with no failed run or missed row"
-    }
+    lappend failures {*}[simout::problems $label $result $parsed]
 }
 
 # ------------------------------------------------------------------ benches and corners

@@ -286,6 +286,37 @@ proc simout::columns {rows {gap 2}} {
 }
 
 # ------------------------------------------------------------------------------
+# problems of one command
+# ------------------------------------------------------------------------------
+
+# Unparsed lines, failed runs (when listed is 1) and an exit code that no
+# failed run or missed row explains. A missed row is a finding of the record,
+# not a failure of the command.
+proc simout::problems {label result parsed {listed 1}} {
+    set problems {}
+    foreach line [dict get $parsed unparsed] {
+        lappend problems "$label: unparsed line: $line"
+    }
+    set failed 0
+    foreach run [dict get $parsed runs] {
+        if {[dict get $run failed]} {
+            if {$listed} {
+                lappend problems "$label: [dict get $run bench] at [dict get $run where]: [dict get $run reason]"
+            }
+            incr failed
+        }
+    }
+    set missed [llength [lsearch -all -regexp [dict get $parsed rows] {^row \S+, missed}]]
+    set status [dict get $result status]
+    if {$status < 0} {
+        lappend problems "$label: signoff sim did not run"
+    } elseif {$status > 0 && $failed == 0 && $missed == 0} {
+        lappend problems "$label: signoff sim exited $status with no failed run or missed row"
+    }
+    return $problems
+}
+
+# ------------------------------------------------------------------------------
 # the record
 # ------------------------------------------------------------------------------
 

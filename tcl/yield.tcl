@@ -34,26 +34,10 @@ proc finish {} {
 
 # ------------------------------------------------------------------ helpers
 
-# Failed runs, unparsed lines and unexplained exit codes of one command. A
-# missed row is a finding, so only an exit code that nothing explains fails.
+# Failed runs, unparsed lines and unexplained exit codes of one command.
 proc check {label result parsed} {
     global failures
-    foreach line [dict get $parsed unparsed] {
-        lappend failures "$label: unparsed line: $line"
-    }
-    set failed 0
-    foreach run [dict get $parsed runs] {
-        if {[dict get $run failed]} {
-            lappend failures "$label: [dict get $run where]: [dict get $run reason]"
-            incr failed
-        }
-    }
-    set missed [llength [lsearch -all -regexp [dict get $parsed rows] {^row \S+, missed}]]
-    if {[dict get $result status] < 0} {
-        lappend failures "$label: signoff sim did not run"
-    } elseif {[dict get $result status] > 0 && $failed == 0 && $missed == 0} {
-        lappend failures "$label: signoff sim exited [dict get $result status] with no failed run or missed row"
-    }
+    lappend failures {*}[simout::problems $label $result $parsed]
 }
 
 # The verdicts of the rows, by row name.

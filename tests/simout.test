@@ -106,4 +106,35 @@ test corner-3 {a deck without the line fails} -setup {
     removeFile run_none.sp
 } -result 1
 
+
+# ------------------------------------------------------------------------------
+# problems of one command
+# ------------------------------------------------------------------------------
+
+proc parsedOf {failedRuns rows unparsed} {
+    set runs {}
+    foreach failed $failedRuns {
+        lappend runs [dict create bench rest where tt failed $failed reason "no value"]
+    }
+    dict create runs $runs rows $rows unparsed $unparsed notes {}
+}
+
+test problems-1 {a missed row explains a non-zero exit} -body {
+    simout::problems cases [dict create status 1] \
+        [parsedOf {0 0} {"row rest_clamp, missed on the schematic: 3 uA (at most 2) at tt"} {}]
+} -result {}
+
+test problems-2 {an exit code that nothing explains fails} -body {
+    simout::problems cases [dict create status 1] [parsedOf {0} {"row rest_clamp, met on the schematic: 1 uA (at most 2) at tt"} {}]
+} -result {{cases: signoff sim exited 1 with no failed run or missed row}}
+
+test problems-3 {a failed run is listed, or only counted} -body {
+    list [simout::problems cases [dict create status 1] [parsedOf {1} {} {}]] \
+        [simout::problems cases [dict create status 1] [parsedOf {1} {} {}] 0]
+} -result {{{cases: rest at tt: no value}} {}}
+
+test problems-4 {unparsed lines and a command that did not run} -body {
+    simout::problems cases [dict create status -1] [parsedOf {} {} {garbled}]
+} -result {{cases: unparsed line: garbled} {cases: signoff sim did not run}}
+
 cleanupTests

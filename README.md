@@ -178,7 +178,7 @@ make noise                              # output noise at each corner, 1 mA and 
 make yield                              # the rest bench over 200 mismatch samples at each corner, written to runs/yield.txt
 ```
 
-`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain and load-step measurements, the model's measurements and the reader of signoff's tables, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. On this revision both configurations end in SIGNOFF PASS. The stretch row psrr_1meg is printed unmet, and signoff/pending lists what is still open.
+`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain and load-step measurements, the model's measurements, the reader of signoff's tables and the parser of signoff sim's lines, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. In the run named in the datasheet (section 5 there), signoff/ldo_core.toml ends in SIGNOFF PASS and signoff/kusadaptldo.toml in SIGNOFF OPEN: the fast-edge and held-detector rows that are missed stand in signoff/pending, with the stretch row psrr_1meg and the open findings.
 
 ## 8. Checks not written here
 

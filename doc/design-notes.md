@@ -216,3 +216,7 @@ signoff sim's --corner stands in for every row's corners, so the included rows a
 At ss_cold the rest rows read about 1.50 pA of gate sink and 0.51 pA of tail boost in all four cases over 30 samples. The first yield run took the case where one row came closest to its limit and picked 10 mA and 2.5 V by 0.1 fA, so the case is now picked by the sum of the rows' shares of their limits, which gives 50 uA and 3.6 V at every corner (make yield). In that run sample 68 at ss_cold found its operating point only through ngspice's transient fallback, after gmin and source stepping failed, and its replicas read -0.208 nA of clamp current and -4.75 pA of tail boost. A scratch rerun of the sample's deck put XO at 0.098 V and XU at 0.152 V, with the replicas' drains above their sources, where no current can flow backwards at DC, so the readings come from the fallback's point. The record names such samples. Over the 200 samples at ss_cold, 50 uA and 3.6 V, the case of section 20's last point, VFB sat at most 12.2 mV below VREF (sample 192) and the gate sink reached 33.2 pA (sample 173), and every rest row holds in every sample at the three corners.
 
 The rest bench now also sweeps a current into each detector's excess node, XU and XO, with the loop closed, and prints the current at which the pass-gate sink reaches 1 uA (under_margin_ua) or the clamp 10 uA (over_margin_ua). That current is what the detector's copy lacks of its threshold, with the loop's offset and every device's own draw in the sample. Over 200 samples (make yield) the under detector's least distance is 0.35 uA at ss_cold (1.37 uA on average, 0.33 uA one sigma), 0.79 uA at tt and 1.42 uA at ff_hot, and the over detector's 0.39 uA at ss_cold, 0.54 uA at tt and 0.73 uA at ff_hot.
+
+## 29. Benches that reach the boost by net name
+
+The rest bench's replicas and the loop bench's hold currents reach the transient boost through the extracted core's net names (xbst_xo, xbst_xu). Run on the schematic, whose names differ, each name made a new node that rshunt held at exactly 0 V, or at megavolts with a hold current into it. The rest rows then read nothing at rest and the held loop cases read the unheld loop, and both would have passed. Both benches now check the two nets after the operating point, and print no figure (rest) or write no raw file (a held loop case) when either sits at 0 V or above VIN, so the rows fail as unmeasured (signoff sim of both benches with --schematic at tt).
