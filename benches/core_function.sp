@@ -4,6 +4,7 @@
 
 .include ../spice/ldo_pass.spice
 .include ../spice/ldo_divider.spice
+.include ../spice/ldo_trim_hold.spice
 
 * supply ramp
 VIN    vin   0     pwl(0 0 10u {vdd})
@@ -20,7 +21,8 @@ IREF   pb    0     2u
 * core and its load
 XCORE  vin   0     vref  vfb   ibias pg    vout  ldo_core
 XPASS  vin   pg    vout              ldo_pass
-XDIV   vout  vfb   0                 ldo_divider
+XDIV   vout  vfb   0     sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15  ldo_divider
+XHOLD  sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15  vout  0  ldo_trim_hold
 XC1    vout  0     cparasitic  c=500f                              ; output bus to the readout domain
 XC2    pg    0     cparasitic  c=200f                              ; gate bus along the pass array
 

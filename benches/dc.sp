@@ -20,7 +20,7 @@ IREF   pb    0     2u
 ILOAD  vout  0     1m
 CLOAD  vout  0     200p
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * sweep and figures

@@ -30,7 +30,7 @@ VEDGE  tedge 0     {tedge}
 BLOAD  vout  0     I=v(prof)*tanh(v(vout)/0.1)
 CLOAD  vout  0     {cload+1f}
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * transient and figures

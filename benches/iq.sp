@@ -22,7 +22,7 @@ VIB    ibm   ibias 0
 ILOAD  vout  0     50u
 CLOAD  vout  0     200p
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * transient and figures

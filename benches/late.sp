@@ -25,7 +25,7 @@ VREADY ready 0     {max(10u, max(tbias, tref) + 1u)}
 RLOAD  vout  0     {1.2 / iload}
 CLOAD  vout  0     1f
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * transient and figures

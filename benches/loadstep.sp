@@ -22,7 +22,7 @@ IREF   pb    0     2u
 ILOAD  vout  0     pwl(0 50u  2u 50u  4u 1m  14u 1m  16u 5m  30u 5m  32u 1m)
 CLOAD  vout  0     200p
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * transient

@@ -7,16 +7,18 @@
 .param iload=1m cload=200p hold_over=0 hold_under=0
 
 * ------------------------------------------------------------------------------
-* top level with both breaks opened
+* held top level with both breaks opened
 * ------------------------------------------------------------------------------
 * The top has no pin on VFB or PG, so this copy brings each side of both nets
-* out to the bench. Blocks and wire loads must stay those of kusadaptldo.spice.
+* out to the bench. Blocks and wire loads must stay those of kusadaptldo_held in
+* kusadaptldo.spice.
 
 .subckt kusadaptldo_loop VIN VSS VREF IBIAS VOUT VFBDIV VFBAMP PGBUF PGGATE
 
 XCORE  VIN    VSS     VREF  VFBAMP  IBIAS  PGBUF  VOUT  ldo_core
 XPASS  VIN    PGGATE  VOUT                              ldo_pass
-XDIV   VOUT   VFBDIV  VSS                               ldo_divider
+XDIV   VOUT   VFBDIV  VSS  SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15  ldo_divider
+XHOLD  SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15  VOUT  VSS  ldo_trim_hold
 
 * wire load
 XC1    VOUT   VSS     cparasitic  c=500f

@@ -25,7 +25,7 @@ VSET   iset   0       1m
 BLOAD  vout   0       I=v(iset)*tanh(v(vout)/0.1)
 CLOAD  vout   0       200p
 
-XDUT   vin    0       vref  ibias vout  kusadaptldo
+XDUT   vin    0       vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * noise at each load

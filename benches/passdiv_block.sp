@@ -4,6 +4,7 @@
 
 .include ../spice/ldo_pass.spice
 .include ../spice/ldo_divider.spice
+.include ../spice/ldo_trim_hold.spice
 
 * supply
 VIN    vin   0     {vdd}
@@ -16,7 +17,8 @@ XPASS  vin   pg    vd                               ldo_pass
 VPASS  vd    vout  0
 XCPG   pg    0     cparasitic  c=200f
 
-XDIV   vdiv  vfb   0                                ldo_divider
+XDIV   vdiv  vfb   0     sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15  ldo_divider
+XHOLD  sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15  vout  0  ldo_trim_hold
 VDIV   vout  vdiv  0
 XCOUT  vout  0     cparasitic  c=500f
 

@@ -25,7 +25,7 @@ IREF   pb     0       2u
 BLOAD  vout   0       I={iload}*tanh(v(vout)/0.1)
 CLOAD  vout   0       {cload+1f}
 
-XDUT   vin    0       vref  ibias vout  kusadaptldo
+XDUT   vin    0       vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * gain from VIN to VOUT

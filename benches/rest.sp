@@ -23,7 +23,7 @@ VLOAD  vout  voutl 0
 BLOAD  voutl 0     I={iload}*tanh(v(voutl)/0.1)
 CLOAD  vout  0     200p
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * replicas of the boost's output devices

@@ -25,7 +25,7 @@ BLOAD  vout  0     I={iload}*tanh(v(vout)/0.1)
 ISTEP  vout  0     pwl(0 0  2u 0  2.02u {iload/20}  6u {iload/20}  6.02u 0)
 CLOAD  vout  0     {cload+1f}
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * transient and figures

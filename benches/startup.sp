@@ -26,7 +26,7 @@ IREF   pb    0     2u
 RLOAD  vout  0     {1.2 / iload}
 CLOAD  vout  0     {cload+1f}
 
-XDUT   vin   0     vref  ibias vout  kusadaptldo
+XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
 * ------------------------------------------------------------------------------
 * transient and figures

@@ -19,8 +19,10 @@ module kusadaptldo(VIN, VSS, VREF, IBIAS, VOUT);
 
     // ---------------------------------------------------------------- divider
     parameter real r_top       = 50e3;
-    parameter real r_bottom    = 550e3;
+    parameter real r_bottom    = 550e3;    // lower part at the reset code (Ohm)
+    parameter real g_step      = 0.05e-6;  // lower part's conductance step per code (S)
     parameter real c_fb        = 30e-15;
+    parameter integer code     = 8 from [0:15];
 
     // ---------------------------------------------------------------- error amplifier
     parameter real gm_amp0     = 20e-6;    // transconductance at no load (S)
@@ -96,7 +98,7 @@ module kusadaptldo(VIN, VSS, VREF, IBIAS, VOUT);
 
         // divider
         I(VOUT, vfb) <+ V(VOUT, vfb) / r_top;
-        I(vfb, VSS)  <+ V(vfb, VSS) / r_bottom;
+        I(vfb, VSS)  <+ V(vfb, VSS) * (1.0 / r_bottom + (code - 8) * g_step);
         I(vfb, VSS)  <+ ddt(c_fb * V(vfb, VSS));
 
         // transient boost: window detectors on VFB

@@ -4,15 +4,22 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @HOLD@
 
 * supply and held output
 VIN    vin   0     @SUPPLY@
 VOUTS  vout  0     1.2
 VDRN   vd    vout  0
 
-* divider on the held output
+* divider on the held output, at the reset code
 VDIV   vout  vdiv  0
-XDIV   vdiv  vfb   0     ldo_divider
+XDIV   vdiv  vfb   0     sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15  ldo_divider
+XHOLD  sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15  vout  0  ldo_trim_hold
+
+* second divider at the highest code, for the step
+VTOP   vout  vtop  0
+XTOP   vtop  vfbtop  0   0 0 0 0 0 0 0 0 0 0 0 0 0 0 swtop  ldo_divider
+XDTOP  swtop  vout  vout  0  sg13g2_buf_1
 
 * gate drive, VSG from the supply
 VSG    vin   pg    dc 0.8 ac 1
@@ -26,7 +33,9 @@ optran 1 1 1 0 10u 0
 op
 let vfb  = v(vfb)
 let idiv = i(vdiv)
-write divider_op.raw vfb idiv
+let vfbtop  = v(vfbtop)
+let idivtop = i(vtop)
+write divider_op.raw vfb idiv vfbtop idivtop
 
 * current against VSG
 dc VSG 0.2 1.6 2m

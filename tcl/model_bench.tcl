@@ -101,12 +101,21 @@ foreach {tag supply} $fits {
 
     # pass device and divider
 
-    simulate pass_fit.sp pass_fit [list @SUPPLY@ $supply]
+    simulate pass_fit.sp pass_fit [list @SUPPLY@ $supply @HOLD@ [file join $root spice ldo_trim_hold.spice]]
     set divider [plot divider_op]
     set vfb  [model::scalar $divider v(vfb)]
     set idiv [model::scalar $divider i(idiv)]
     set rTop    [expr {(1.2 - $vfb) / $idiv}]
     set rBottom [expr {$vfb / $idiv}]
+
+    # The trim's segments are graded so that the lower part's conductance
+    # rises by the same step at each code, which code 15 gives.
+    set rBottomTop [expr {[model::scalar $divider v(vfbtop)] / [model::scalar $divider i(idivtop)]}]
+    set gStep [expr {(1.0 / $rBottomTop - 1.0 / $rBottom) / 7.0}]
+    if {$gStep <= 0.0} {
+        die [format "the divider at code 15 is not below the reset code's: %.6g Ohm against %.6g Ohm" \
+            $rBottomTop $rBottom]
+    }
 
     # VSG at each load, from the sweep, whose current rises with VSG
     set sweep    [plot pass_dc]
@@ -232,7 +241,7 @@ foreach {tag supply} $fits {
     set parameters [list \
         is_pass   [dict get $pass is]  vt_pass   [dict get $pass vt]  n_pass [dict get $pass n] \
         cgs_pass  $cGs     cgd_pass  $cGd \
-        r_top     $rTop    r_bottom  $rBottom \
+        r_top     $rTop    r_bottom  $rBottom  g_step $gStep \
         gm_amp0   $gmAmp0  gm_amp1   $gmAmp1  go_amp0 $goAmp0  go_amp1 $goAmp1 \
         v_linear  $vLinear v_balance $vBalance c_miller $cMiller c_eao $cEaoFit \
         g_buf0    $gBuf0   g_buf1    $gBuf1   i_pull0 $iPull0  i_pull1 $iPull1 \
@@ -287,12 +296,13 @@ file copy -force [file join $base model_card_$own.spice] [file join $base model_
 set channel [open [file join $root spice kusadaptldo.spice] r]
 set top [read $channel]
 close $channel
-if {![regexp {(?w)^\.subckt kusadaptldo .*?^\.ends kusadaptldo} $top level]} {
-    die "spice/kusadaptldo.spice holds no kusadaptldo subcircuit"
+if {![regexp {(?w)^\.subckt kusadaptldo_held .*?^\.ends kusadaptldo_held} $top level]} {
+    die "spice/kusadaptldo.spice holds no kusadaptldo_held subcircuit"
 }
+set hold [file join $root spice ldo_trim_hold.spice]
 
-simulate step.sp step_transistors [list @DEVICE@ ".include $env(SIGNOFF_NETLIST)\n$level" \
-    @CELL@ kusadaptldo @RAW@ step_transistors.raw @OPTRAN@ "optran 1 1 1 0 10u 0"]
+simulate step.sp step_transistors [list @DEVICE@ ".include $env(SIGNOFF_NETLIST)\n.include $hold\n$level" \
+    @CELL@ kusadaptldo_held @RAW@ step_transistors.raw @OPTRAN@ "optran 1 1 1 0 10u 0"]
 set wrapper "$cards(step)\n.subckt kusadaptldo_model VIN VSS VREF IBIAS VOUT\nN1 VIN VSS VREF IBIAS VOUT kusadaptldo_fit\n.ends"
 simulate step.sp step_model [list @DEVICE@ $wrapper @CELL@ kusadaptldo_model @RAW@ step_model.raw \
     @OPTRAN@ "optran 1 1 1 100n 10u 0"]
