@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= $(or $(wildcard .venv/bin/python),$(PYTHON_EXE),python3)
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim check test signoff layout picture model records review crossings mismatch noise yield datasheet plots clean
+.PHONY: all sim check test signoff layout picture model logic flow records review crossings mismatch noise yield datasheet plots clean
 
 # whole circuit at the typical corner
 all: layout
@@ -35,6 +35,16 @@ picture: layout
 model:
 	mkdir -p build
 	openvaf model/kusadaptldo.va -o build/kusadaptldo.osdi
+
+# trim logic testbenches in Icarus, written to build/logic/
+logic:
+	tclsh tcl/logic_bench.tcl function
+	tclsh tcl/logic_bench.tcl reset
+
+# trim logic through the stock OpenROAD flow into build/flow/, then its netlist to spice/ldo_trim.spice
+flow:
+	tclsh tcl/flow.tcl
+	tclsh tcl/logic_spice.tcl
 
 # long load profiles on the model fitted at each corner, written to runs/load_profile.txt
 records: layout

@@ -16,6 +16,8 @@ command -v magic   >/dev/null || need+=(magic)
 command -v netgen  >/dev/null || need+=(netgen-lvs)
 command -v klayout >/dev/null || need+=(klayout)
 command -v gnuplot >/dev/null || need+=(gnuplot-nox)
+command -v iverilog >/dev/null || need+=(iverilog)
+command -v yosys   >/dev/null || need+=(yosys)
 command -v python3 >/dev/null || need+=(python3)
 python3 -c 'import venv, ensurepip' >/dev/null 2>&1 || need+=(python3-venv)
 echo 'package require tcltest; package require fileutil' | tclsh >/dev/null 2>&1 || need+=(tcllib)
@@ -31,10 +33,11 @@ fi
 
 # ------------------------------------------------------------------ tools with no Debian package
 
-for tool in signoff ngspice openvaf tclsh magic netgen klayout gnuplot; do
+for tool in signoff ngspice openvaf tclsh magic netgen klayout gnuplot iverilog vvp yosys openroad; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit: ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+[ -d "${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2" ] || { echo "missing flow: ORFS with its ihp-sg13g2 platform under FLOW_HOME" >&2; exit 1; }
 
 # ------------------------------------------------------------------ Python with KLayout's module
 # The resistor layers and the layout picture need klayout.db. The machine's

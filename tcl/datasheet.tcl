@@ -99,10 +99,21 @@ proc joinAnd {words} {
     return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
+# trim logic benches, which simulate no cell of the macro
+set logicSources {
+    trim_logic {"RTL" "trim logic RTL with the kit's cell models, in Icarus"}
+    trim_reset {"RTL" "trim logic RTL with the kit's cell models, in Icarus"}
+    trim_flow  {"routed logic" "trim logic routed by the stock OpenROAD flow, timed at the slow and fast Liberty corners"}
+}
+
 # Where a bench's figures come from, read from the cells that signoff gave
 # its first run, or from the deck's own includes for a block bench. Returns a
 # short label and the whole description.
 proc benchSource {name bench} {
+    global logicSources
+    if {[dict exists $logicSources $bench]} {
+        return [dict get $logicSources $bench]
+    }
     set folders [lsort [glob -nocomplain -type d build/signoff/$name/spec/$bench/*]]
     if {[llength $folders] == 0} {
         fail "no run folder of bench $bench in build/signoff/$name/spec"

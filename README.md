@@ -152,7 +152,7 @@ The fitted model's quiescent current at a 50 uA load reads 43.9 uA at tt (model 
 
 ## 7. Usage
 
-The tools below must be on the path: ngspice 45 with the kit's OSDI models, OpenVAF, tclsh 8.6 with tcllib, GNU make, Magic, netgen, KLayout and gnuplot, a Python with KLayout's module (PYTHON_EXE, or a venv that setup.sh makes in .venv), and `signoff`, the project's sign-off command, which the project needs and does not provide. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The IHP SG13G2 kit must be under PDK_ROOT (/opt/pdk by default). Set-up takes two commands in a new clone, run as root so that setup.sh can install the missing Debian packages. It stops with a message when OpenVAF, which Debian does not package, signoff or the kit is missing.
+The tools below must be on the path: ngspice 45 with the kit's OSDI models, OpenVAF, tclsh 8.6 with tcllib, GNU make, Magic, netgen, KLayout, gnuplot, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (/opt/orfs/flow by default), a Python with KLayout's module (PYTHON_EXE, or a venv that setup.sh makes in .venv), and `signoff`, the project's sign-off command, which the project needs and does not provide. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The IHP SG13G2 kit must be under PDK_ROOT (/opt/pdk by default). Set-up takes two commands in a new clone, run as root so that setup.sh can install the missing Debian packages. It stops with a message when OpenVAF or OpenROAD, which Debian does not package, the flow scripts, signoff or the kit is missing.
 
 ```
 bash setup.sh                           # Debian packages, Python with KLayout's module, tool checks
@@ -176,9 +176,11 @@ make crossings                          # block benches, supply and load steps a
 make mismatch                           # 30 mismatch samples at each row's worst case, written to runs/mismatch.txt
 make noise                              # output noise at each corner, 1 mA and 10 mA, written to runs/noise.txt
 make yield                              # the rest bench over 200 mismatch samples at each corner, written to runs/yield.txt
+make logic                              # the trim logic's Icarus testbenches, written to build/logic/
+make flow                               # the trim logic through the stock OpenROAD flow, then spice/ldo_trim.spice
 ```
 
-`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain and load-step measurements, the model's measurements, the reader of signoff's tables and the parser of signoff sim's lines, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. In the run named in the datasheet (section 5 there), signoff/ldo_core.toml ends in SIGNOFF PASS and signoff/kusadaptldo.toml in SIGNOFF OPEN: the fast-edge and held-detector rows that are missed stand in signoff/pending, with the stretch row psrr_1meg and the open findings.
+`make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain and load-step measurements, the model's measurements, the reader of signoff's tables and the parser of signoff sim's lines, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. The trim logic's shift register is filled from the wrong end, so a code loads with its bits reversed, which the trim_logic row must find (28 failed checks in a scratch copy). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. In the run named in the datasheet (section 5 there), signoff/ldo_core.toml ends in SIGNOFF PASS and signoff/kusadaptldo.toml in SIGNOFF OPEN: the fast-edge and held-detector rows that are missed stand in signoff/pending, with the stretch row psrr_1meg and the open findings.
 
 ## 8. Checks not written here
 
@@ -189,6 +191,8 @@ The specification asks for a script of the project's own that measures two of th
 | Path        | Contents                                                               |
 |-------------|------------------------------------------------------------------------|
 | spice/      | the blocks, the core and the top level                                 |
+| rtl/        | the trim logic and its Icarus testbenches                              |
+| flow/       | the trim logic's OpenROAD flow settings, constraints and hooks         |
 | layout/     | the core's Magic script, the resistor-layer and picture scripts        |
 | benches/    | one ngspice deck per bench, and one per block with its next stage as load |
 | model/      | the Verilog-A model and the decks of its fit, load step and load profiles |

@@ -220,3 +220,11 @@ The rest bench now also sweeps a current into each detector's excess node, XU an
 ## 29. Benches that reach the boost by net name
 
 The rest bench's replicas and the loop bench's hold currents reach the transient boost through the extracted core's net names (xbst_xo, xbst_xu). Run on the schematic, whose names differ, each name made a new node that rshunt held at exactly 0 V, or at megavolts with a hold current into it. The rest rows then read nothing at rest and the held loop cases read the unheld loop, and both would have passed. Both benches now check the two nets after the operating point, and print no figure (rest) or write no raw file (a held loop case) when either sits at 0 V or above VIN, so the rows fail as unmeasured (signoff sim of both benches with --schematic at tt).
+
+## 30. Switch drivers without supplies in the routed trim logic
+
+The trim logic's fifteen switch drivers (u_drive_1 to u_drive_15, sg13g2_buf_1) are marked dont_touch before floorplanning, so that the flow neither resizes, removes nor buffers them. The first routed database held them with their VDD and VSS pins unconnected, and every step that ran global_connect warned "u_drive_N is marked do not touch and will be skipped in global connections" (ODB-0383, make flow). The timing and route figures were unaffected, because the pins carry no timing, but the SPICE netlist written from that database would have left the drivers without a supply. The flow's floorplan hook (flow/keep_drivers.tcl) now adds the kit's VDD and VSS global connections and runs global_connect before it marks the drivers, and every instance of the routed database is on VDD and VSS since.
+
+## 31. Unknown outputs counted on a correct reset
+
+The first run of the trim logic's reset testbench counted all 15 switch outputs as unknown after reset, although SW8 read 1 and the others 0 (make logic). Icarus 13 returns 1 from $isunknown for a bit that is selected by a variable index (here the loop's k), whatever the bit holds, and gives the right answer for a constant select or a whole vector. The testbench now compares each bit with 0 and 1 by case equality, and counts 0 unknown outputs on the design. Removing the code register's reset in a scratch copy brings the count to 15, so the check still fails where it should.
