@@ -28,9 +28,9 @@ CLOAD  vout  0     200p
 * serial port from the readout domain
 * ------------------------------------------------------------------------------
 * RST_N is low at the operating point, so the register starts at its reset
-* code, and is released at 1 us.
+* code, and is released at 0.3 us.
 
-VRST   rst_in  0   pwl(0 0 1u 0 1.001u 1.2)
+VRST   rst_in  0   pwl(0 0 0.3u 0 0.3001u 1.2)
 VSCK   sck_in  0   pwl(@SCK@)
 VSDI   sdi_in  0   pwl(@SDI@)
 VLOAD  load_in 0   pwl(@LOAD@)
@@ -46,13 +46,15 @@ XDUT   vin   0     vref  ibias vout  sck  sdi  load  rst_n  kusadaptldo
 * transient
 * ------------------------------------------------------------------------------
 
+@OPTIONS@
+
 .control
 * A failed operating point must stop the run, not become a transient one
 * that leaves the register's latches undecided.
 optran 1 1 1 0 10u 0
 @TEMP@
 tran 10n @END@ 0 20n
-meas tran vout_reset avg v(vout) from=1.5u to=2.9u
+meas tran vout_reset avg v(vout) from=0.05u to=0.25u
 @MEASURES@
 .endc
 

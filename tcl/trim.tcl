@@ -58,6 +58,25 @@ proc trim::figures {volts target middle} {
         range_high [expr {([lindex $volts end] / [lindex $volts $middle] - 1.0) * 100.0}]
 }
 
+# VOUT by code, as a dict, and the target. Returns the code whose VOUT is
+# nearest the target; of two equally near, the lower.
+proc trim::nearest {volts target} {
+    if {[dict size $volts] == 0} {
+        trim::fail "no code measured"
+    }
+    set best ""
+    foreach code [lsort -integer [dict keys $volts]] {
+        set volt [dict get $volts $code]
+        if {![string is double -strict $volt] || $volt <= 0.0} {
+            trim::fail "VOUT of '$volt' at code $code is not a positive number"
+        }
+        if {$best eq "" || abs($volt - $target) < abs([dict get $volts $best] - $target)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
 # ------------------------------------------------------------------------------
 # simulator output
 # ------------------------------------------------------------------------------

@@ -24,8 +24,9 @@ if {[info exists env(SIGNOFF_MOVE)]} {
 set target  1.2
 set codes   16
 set reset_code 8
-set first   3e-6
-set spacing 4e-6
+set step    0.0023
+set first   0.6e-6
+set spacing 3.1e-6
 set period  100e-9
 
 # ------------------------------------------------------------------------------
@@ -60,7 +61,7 @@ close $channel
 proc waves {writes} {
     global period
     set half [expr {$period / 2.0}]
-    set edge 1e-9
+    set edge 0.1e-9
     set sck  {0 0}
     set sdi  {0 0}
     set load {0 0}
@@ -85,28 +86,10 @@ proc waves {writes} {
         [join [lmap value $load {format %.6g $value}]]
 }
 
-# Writes each code of the list in turn and returns VOUT after each.
-proc sweep {name list supply temperature} {
-    global first spacing template top folder env
-    set writes {}
-    set measures {}
-    set index 0
-    foreach code $list {
-        set start [expr {$first + $index * $spacing}]
-        lappend writes $code $start
-        lappend measures [format "meas tran vout_code_%d avg v(vout) from=%.6g to=%.6g" \
-            $index [expr {$start + 2.5e-6}] [expr {$start + 3.9e-6}]]
-        incr index
-    }
-    lassign [waves $writes] sck sdi load
-    set temp ""
-    if {$temperature ne ""} {
-        set temp "option temp=$temperature"
-    }
-    set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @TOP@ $top @SUPPLY@ $supply @SCK@ $sck @SDI@ $sdi @LOAD@ $load @TEMP@ $temp \
-        @END@ [format %.6g [expr {$first + $index * $spacing}]] \
-        @MEASURES@ [join $measures \n]] $template]
+# Runs one deck and returns ngspice's output, or "" when the transient
+# stopped with "timestep too small".
+proc simulate {name deck} {
+    global folder
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -120,6 +103,9 @@ proc sweep {name list supply temperature} {
     set channel [open $log r]
     set output [read $channel]
     close $channel
+    if {[string match "*Timestep too small*" $output]} {
+        return ""
+    }
     if {$status} {
         die "ngspice failed on $name.sp: $message (see $log)"
     }
@@ -127,6 +113,42 @@ proc sweep {name list supply temperature} {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             die "$name.sp: $line"
         }
+    }
+    return $output
+}
+
+# Writes each code of the list in turn and returns VOUT after each, and VOUT
+# at the reset code before the first write.
+proc sweep {name list supply temperature} {
+    global first spacing template top env
+    set writes {}
+    set measures {}
+    set index 0
+    foreach code $list {
+        set start [expr {$first + $index * $spacing}]
+        lappend writes $code $start
+        lappend measures [format "meas tran vout_code_%d avg v(vout) from=%.6g to=%.6g" \
+            $index [expr {$start + 2.0e-6}] [expr {$start + 3.0e-6}]]
+        incr index
+    }
+    lassign [waves $writes] sck sdi load
+    set temp ""
+    if {$temperature ne ""} {
+        set temp "option temp=$temperature"
+    }
+    set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @TOP@ $top @SUPPLY@ $supply @SCK@ $sck @SDI@ $sdi @LOAD@ $load @TEMP@ $temp \
+        @END@ [format %.6g [expr {$first + $index * $spacing}]] \
+        @MEASURES@ [join $measures \n]] $template]
+
+    # Gear-2 first. Where the register's cells stop it, Backward Euler with
+    # 1 fF on every node carries the run (design notes, section 32).
+    set output [simulate $name [string map {@OPTIONS@ ""} $deck]]
+    if {$output eq ""} {
+        set output [simulate ${name}_euler [string map {@OPTIONS@ ".options cshunt=1e-15 maxord=1"} $deck]]
+    }
+    if {$output eq ""} {
+        die "$name.sp stops with 'timestep too small' under Gear-2 and Backward Euler"
     }
     if {[catch {trim::readLog $output vout_code [llength $list]} volts]} {
         die "$name.sp: $volts"
@@ -140,29 +162,51 @@ proc sweep {name list supply temperature} {
 # ------------------------------------------------------------------------------
 # search
 # ------------------------------------------------------------------------------
+# Every run starts at the reset code, whose VOUT it reads before the write.
+# The first write goes to the code that the design's 0.23 % step predicts,
+# and each further write to the neighbour on the target's side, until two
+# neighbouring codes bracket the target or an end is reached.
 
-set all {}
-for {set code 0} {$code < $codes} {incr code} {
-    lappend all $code
-}
-lassign [sweep search $all $env(SIGNOFF_VDD) ""] volts reset
-if {[catch {trim::figures $volts $target $reset_code} figures]} {
-    die $figures
+set volts [dict create]
+proc measure {code} {
+    global volts env reset
+    if {![dict exists $volts $code]} {
+        lassign [sweep code_$code [list $code] $env(SIGNOFF_VDD) ""] written reset
+        dict set volts $code [lindex $written 0]
+    }
+    dict get $volts $code
 }
 
-set code 0
-foreach volt $volts {
-    puts [format "vout_code_%d = %.6f" $code $volt]
-    incr code
+lassign [sweep reset {} $env(SIGNOFF_VDD) ""] - reset
+dict set volts $reset_code $reset
+set code [expr {int(round($reset_code + ($target / $reset - 1.0) / $step))}]
+set code [expr {max(0, min($codes - 1, $code))}]
+while 1 {
+    if {[measure $code] < $target} {
+        set next [expr {$code + 1}]
+    } else {
+        set next [expr {$code - 1}]
+    }
+    if {$next < 0 || $next >= $codes} {
+        break
+    }
+    set bracketed [expr {([measure $next] < $target) != ([dict get $volts $code] < $target)}]
+    set code $next
+    if {$bracketed} {
+        break
+    }
+}
+
+if {[catch {trim::nearest $volts $target} best]} {
+    die $best
+}
+foreach code [lsort -integer [dict keys $volts]] {
+    puts [format "vout_code_%d = %.6f" $code [dict get $volts $code]]
 }
 puts [format "untrimmed_error_pct = %.4f" [expr {($reset / $target - 1.0) * 100.0}]]
-puts [format "trim_code = %d" [dict get $figures code]]
-puts [format "trimmed_error_pct = %.4f" [expr {abs([dict get $figures error_pct])}]]
-puts [format "code_margin = %d" [dict get $figures margin]]
-puts [format "step_least_pct = %.4f" [dict get $figures step_least]]
-puts [format "step_most_pct = %.4f" [dict get $figures step_most]]
-puts [format "range_low_pct = %.4f" [dict get $figures range_low]]
-puts [format "range_high_pct = %.4f" [dict get $figures range_high]]
+puts [format "trim_code = %d" $best]
+puts [format "trimmed_error_pct = %.4f" [expr {abs([dict get $volts $best] / $target - 1.0) * 100.0}]]
+puts [format "code_margin = %d" [expr {min($best, $codes - 1 - $best)}]]
 
 # ------------------------------------------------------------------------------
 # trimmed part at the other temperatures and supplies
@@ -172,7 +216,7 @@ puts [format "range_high_pct = %.4f" [dict get $figures range_high]]
 
 if {$move} {
     foreach {label temperature supply} {cold -40 2.5 hot 125 3.6} {
-        lassign [sweep moved_$label [list [dict get $figures code]] $supply $temperature] moved
+        lassign [sweep moved_$label [list $best] $supply $temperature] moved
         puts [format "moved_%s_error_pct = %.4f" $label [expr {([lindex $moved 0] / $target - 1.0) * 100.0}]]
     }
 }

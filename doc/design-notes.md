@@ -228,3 +228,11 @@ The trim logic's fifteen switch drivers (u_drive_1 to u_drive_15, sg13g2_buf_1) 
 ## 31. Unknown outputs counted on a correct reset
 
 The first run of the trim logic's reset testbench counted all 15 switch outputs as unknown after reset, although SW8 read 1 and the others 0 (make logic). Icarus 13 returns 1 from $isunknown for a bit that is selected by a variable index (here the loop's k), whatever the bit holds, and gives the right answer for a constant select or a whole vector. The testbench now compares each bit with 0 and 1 by case equality, and counts 0 unknown outputs on the design. Removing the code register's reset in a scratch copy brings the count to 15, so the check still fails where it should.
+
+## 32. The register's cells stop Gear-2 integration
+
+With the trim register on its own cells (572 sg13_lv transistors) and powered from VOUT, the function bench stopped with "timestep too small" at ss_cold, 4.86 us into the supply ramp, where VOUT passes about 0.47 V (signoff sim, trouble reported on vref). A maximum step of 20 ns, 10 ns, 15 ns to 50 ns, itl4 of 50 and 100, gmin of 1e-10, abstol, vntol, trtol, chgtol, rshunt from 1e9 to 1e20 Ohm, the trapezoidal method and Sparse against KLU all stopped within 30 ns of the same time. The same happens outside the macro. The routed logic alone on a 0.2 us supply ramp at ss stops at 0.44 V in 8 of 10 mismatch samples. A single sg13g2_dfrbpq_1 toggled through sg13g2_buf_1 at 10 MHz and 1.2 V stops in 1 of 16 samples at ss_cold and at tt and -40 C, and in none at tt and 27 C. Inverters, buffers and simple gates with slow inputs never stopped, so the flip-flops' feedback is what triggers it. Source edges of 5 ns into the pin cells made it worse (6 of 16), and 0.2 ns and 0.05 ns edges removed it in that test (16 of 16).
+
+Backward Euler (maxord=1) with a 1 fF capacitor from every node to ground (cshunt) carries the function bench, the trim search and the register's start-up at RST_N low through at every corner. Both stay out of the locked start-up and transient benches, because Backward Euler damps. On a 1.5 us ramp at tt and 0 pF it read the start-up peak 8 mV low against Gear-2 (1.2849 V against 1.2929 V), and still 8 mV low at a 5 ns step. The start-up bench therefore holds the switch-driver cells at the reset code under Gear-2, as the other benches do. With RST_N low from power-up the register is at the reset code once its cells can drive, and the hv switches need about 0.7 V of gate drive, so the divider sees the same code. The register's own start-up runs in the trim_startup bench, whose 10 us ramp reads the peak within 1 mV of Gear-2 at tt (1.1992 V against 1.2001 V). The pin cells there and in the function bench switch in 0.1 ns.
+
+One case is still not simulated. With the reset missed at power-up, the register's flip-flops power up undecided, and at ss_cold ngspice stops at 3.95 us under both methods. The late-reset rows therefore run at tt and ff_hot, and the case stays listed in signoff/pending.
