@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= $(or $(wildcard .venv/bin/python),$(PYTHON_EXE),python3)
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all sim check test signoff layout picture model logic flow records review crossings mismatch noise yield datasheet plots clean
+.PHONY: all sim check test signoff layout picture model logic flow records review crossings mismatch noise yield trim datasheet plots clean
 
 # whole circuit at the typical corner
 all: layout
@@ -79,6 +79,10 @@ noise: layout
 # rest bench over 200 mismatch samples at each corner's worst case, written to runs/yield.txt
 yield: layout
 	tclsh tcl/yield.tcl
+
+# VOUT against trim code at each corner, and trimmed samples moved, written to runs/trim.txt
+trim: layout
+	tclsh tcl/trim_record.tcl
 
 # datasheet tables from signoff run on every configuration, written into doc/datasheet.md and README.md
 datasheet: layout

@@ -24,24 +24,31 @@ The signal path is shown below.
  IBIAS ─▶ adaptive bias (NBIAS, NSENSE, PBIAS) ── held bleed, 20 Isense ── VOUT │
            EAO ── Rz 250 Ohm (rppd) ── Cc 9.6 pF (cap_cmim) ── VOUT            │
            PG ── 1 pF (cap_cmim) ── VOUT                                       │
-           VOUT ── 1 unit ── VFB ── 11 units ── VSS   (rhigh, 50 kOhm each) ───┘
+           VOUT ── 1 unit ── VFB ── 11 units at code 8 ── VSS  (rhigh, trimmed) ┘
+ SCK, SDI, LOAD, RST_N ─▶ trim register (on VOUT) ── one-hot switches to VSS
 ```
 
 ## 2. Ports
 
-The macro has five ports.
+The macro has nine ports. The four trim pins belong to the readout domain and must be driven from cells powered by VOUT, so that no pin is high while VOUT is down (a pin driven high then feeds VOUT through the cells' protection diodes).
 
 | Port  | Direction | Range                 | Notes                                                   |
 |-------|-----------|-----------------------|---------------------------------------------------------|
 | VIN   | supply    | 2.5 V to 3.6 V        | bulk of every PMOS but the follower, whose well is PG   |
 | VSS   | ground    | 0 V                   | substrate                                               |
-| VOUT  | output    | 1.2 V, 50 uA to 10 mA | 0 pF to 200 pF on chip                                  |
+| VOUT  | output    | 1.2 V, 50 uA to 10 mA | 0 pF to 200 pF on chip; also the trim register's supply |
 | VREF  | input     | 1.1 V                 | from the reference through 20 kOhm, gate load only      |
 | IBIAS | input     | 2 uA into the pin     | drawn by an NMOS diode, from the chip's PMOS bias mirror |
+| SCK   | input     | 0 to VOUT             | trim serial clock, 10 MHz at most, data taken on the rising edge |
+| SDI   | input     | 0 to VOUT             | trim serial data, MSB first                             |
+| LOAD  | input     | 0 to VOUT             | high on the fifth rising SCK edge moves the shifted code into the register |
+| RST_N | input     | 0 to VOUT             | asynchronous reset to code 8, active low; must be held low from power-up until VOUT is up |
+
+The trim code is lost when VOUT goes down and must be written again after every power-up. Until RST_N has acted the register holds an unknown code, which can set VOUT anywhere in the trim range, 1.83 % to 1.84 % below and 1.61 % above VOUT at the reset code (trim_steps bench at the three corners).
 
 ## 3. Blocks
 
-Each block is one hand-written SPICE subcircuit in spice/, with the reason for each size beside the device. The first six blocks form the core, which is drawn (section 5) and simulated as its extraction. The pass device and the divider stay schematic with estimated wire loads on PG and VOUT.
+Each block is one hand-written SPICE subcircuit in spice/, with the reason for each size beside the device. The first six blocks form the core, which is drawn (section 5) and simulated as its extraction. The pass device and the divider stay schematic with estimated wire loads on PG and VOUT. The trim register is synthesised from rtl/ldo_trim.sv and placed and routed by the stock OpenROAD flow, and its routed netlist is simulated on the kit's standard-cell transistors wherever it acts (function, trim_startup and trim benches). The other benches hold its fifteen switch-driver cells with their inputs tied to the reset code (spice/ldo_trim_hold.spice).
 
 | Block              | File                               | Contents                                                                                     |
 |--------------------|------------------------------------|----------------------------------------------------------------------------------------------|
@@ -52,9 +59,11 @@ Each block is one hand-written SPICE subcircuit in spice/, with the reason for e
 | supply feedforward | spice/ldo_supply_feedforward.spice | 5 pF sense MIM, class-AB rise and fall sensors, gain-2 mirrors into EAO, a half copy into PG |
 | transient boost    | spice/ldo_transient_boost.spice    | replica error pair as a window detector, tail boost, VOUT clamp, pass-gate sink, VOUT floor, 1 pF across the pass device |
 | pass device        | spice/ldo_pass.spice               | one 2000 um sg13_hv_pmos, 200 fingers                                                        |
-| divider            | spice/ldo_divider.spice            | 12 rhigh units, 1 um wide, one above VFB and eleven below                                    |
+| divider            | spice/ldo_divider.spice            | rhigh, 1 um wide: one unit above VFB, nine units and 16 graded segments below, 15 sg13_hv tap-to-VSS switches |
+| trim register      | spice/ldo_trim.spice               | 4-bit serial register and one-hot decoder on the kit's cells, generated from the routed netlist by tcl/logic_spice.tcl |
+| trim drivers held  | spice/ldo_trim_hold.spice          | the register's 15 sg13g2_buf_1 switch drivers, inputs tied to code 8                          |
 | core               | spice/ldo_core.spice               | the six core blocks                                                                          |
-| top                | spice/kusadaptldo.spice            | core, pass device and divider                                                                |
+| top                | spice/kusadaptldo.spice            | core, pass device, divider and trim register (kusadaptldo), or held drivers (kusadaptldo_held) |
 
 ## 4. Results
 
@@ -178,6 +187,7 @@ make noise                              # output noise at each corner, 1 mA and 
 make yield                              # the rest bench over 200 mismatch samples at each corner, written to runs/yield.txt
 make logic                              # the trim logic's Icarus testbenches, written to build/logic/
 make flow                               # the trim logic through the stock OpenROAD flow, then spice/ldo_trim.spice
+make trim                               # VOUT against trim code at each corner and 30 trimmed samples, written to runs/trim.txt
 ```
 
 `make check` is the test command that CI runs. It draws the core, runs the tcltest cases of the raw-file reader, the loop-gain and load-step measurements, the model's measurements, the reader of signoff's tables and the parser of signoff sim's lines, then `signoff run` on every configuration in signoff/, and prints signoff/pending. Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and requires the named check to fail. In signoff/ldo_core.toml the Miller capacitor is drawn with its plates swapped, which LVS must find. In signoff/kusadaptldo.toml the Miller capacitor is drawn and netlisted as four units in place of nine, which the phase_margin row must find, and the sense mirror's pull-up reference is drawn and netlisted with half its units. The model's fit turns that slip into a lower pass-gate pole at 10 mA, 20.3 MHz to 24.7 MHz over the corners (signoff run), which the pg_pole_10m row must find. The load step's undershoot barely moves under it, so the model_undershoot row would not. The trim logic's shift register is filled from the wrong end, so a code loads with its bits reversed, which the trim_logic row must find (28 failed checks in a scratch copy). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the macro is then not signed off. After signoff, `make check` compares the generated tables of doc/datasheet.md and of section 4 with the run that it has just made, and fails when they differ, so a change to the circuit or a bench must come with `make datasheet`. In the run named in the datasheet (section 5 there), signoff/ldo_core.toml ends in SIGNOFF PASS and signoff/kusadaptldo.toml in SIGNOFF OPEN: the fast-edge and held-detector rows that are missed stand in signoff/pending, with the stretch row psrr_1meg and the open findings.
