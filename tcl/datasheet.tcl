@@ -84,8 +84,11 @@ proc report {name} {
 # ------------------------------------------------------------------------------
 
 proc blockName {cell} {
+    if {[string match sg13g2_* $cell]} {
+        return "kit cells"
+    }
     set name [regsub {^ldo_} $cell ""]
-    set names {pass "pass device" error_amp "error amplifier"}
+    set names {pass "pass device" error_amp "error amplifier" trim "trim register"}
     if {[dict exists $names $name]} {
         return [dict get $names $name]
     }
@@ -124,7 +127,7 @@ proc benchSource {name bench} {
     foreach line [lrange [split [sheet::slurp $folder/cells.spice] \n] 1 end] {
         if {[regexp {^\* (\S+), extracted by Magic$} $line -> cell]} {
             lappend extracted [blockName $cell]
-        } elseif {[regexp {^\* (\S+)$} $line -> cell]} {
+        } elseif {[regexp {^\* (\S+)$} $line -> cell] && [blockName $cell] ni $schematic} {
             lappend schematic [blockName $cell]
         }
     }

@@ -114,8 +114,10 @@ foreach {bench copy vectors keys} $copies {
     lappend benches [benchTable $copy [copyDeck $bench $copy $vectors] $keys]
 }
 
-# The loop bench writes its own raw files and is run as it stands.
+# The loop bench writes its own raw files and is run as it stands, and so
+# does the trim bench, which prints VOUT at every code.
 lappend benches [benchTable loop_wave benches/loop.sp {post = "tclsh tcl/loop_post.tcl"}]
+lappend benches [benchTable trim_wave benches/trim_steps.sp {post = "tclsh tcl/trim_post.tcl"}]
 
 # The supply steps never use {vdd}, and signoff runs such a deck only under a
 # row that gives the reason. A stretch row takes the reason of the project's
@@ -590,5 +592,37 @@ set format y "%.4f"
 set lmargin at screen 0.13
 set offsets 0, 0, graph 0.05, graph 0.45
 set key bottom left
+plot $vout
+}]
+
+# ------------------------------------------------------------------ trim
+
+set cases [simulate trim_wave {}]
+set traces {}
+set style 0
+foreach corner $corners {
+    set case [pick $cases corner $corner]
+    set codes {}
+    set volts {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes $code
+        lappend volts [figure $case vout_code_$code]
+    }
+    set path [table trim_$corner [list $codes $volts]]
+    lappend traces "\"$path\" using 1:2 with linespoints ls [incr style] pt 7 ps 0.6 title \"[label $corner]\""
+}
+set title [heading "Output voltage against trim code, 1 mA, no mismatch" "$named at their own supplies"]
+set vout [join $traces ", "]
+render trim [subst -nocommands {
+set title "$title"
+set tmargin at screen 0.83
+set bmargin at screen 0.11
+set xrange [-0.5:15.5]
+set xtics 0, 1, 15
+set xlabel "trim code"
+set ylabel "VOUT (V)"
+set format y "%.3f"
+set lmargin at screen 0.13
+set key top left
 plot $vout
 }]
