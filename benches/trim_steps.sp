@@ -7,20 +7,6 @@
 .param code = 8
 
 * ------------------------------------------------------------------------------
-* macro with its switch lines brought out
-* ------------------------------------------------------------------------------
-* The same blocks and wire loads as kusadaptldo_held in kusadaptldo.spice,
-* with each switch line driven from the bench.
-
-.subckt kusadaptldo_lines VIN VSS VREF IBIAS VOUT SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15
-XCORE  VIN  VSS  VREF  VFB  IBIAS  PG  VOUT  ldo_core
-XPASS  VIN  PG   VOUT                        ldo_pass
-XDIV   VOUT VFB  VSS   SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15  ldo_divider
-XC1    VOUT VSS  cparasitic  c=500f
-XC2    PG   VSS  cparasitic  c=200f
-.ends kusadaptldo_lines
-
-* ------------------------------------------------------------------------------
 * bench
 * ------------------------------------------------------------------------------
 

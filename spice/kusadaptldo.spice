@@ -8,8 +8,8 @@
 .include ldo_trim.spice
 .include ldo_trim_hold.spice
 
-* benches/loop.sp holds a copy of this level with VFB and PG cut open for
-* the loop breaks, so any change here must be made there too.
+* benches/loop.sp holds a copy of the held level with VFB and PG cut open
+* for the loop breaks, so any change here must be made there too.
 
 .subckt kusadaptldo VIN VSS VREF IBIAS VOUT SCK SDI LOAD RST_N
 
@@ -21,6 +21,23 @@ XTRIM  SCK  SDI  LOAD  RST_N  SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12
 * wire load
 XC1    VOUT VSS  cparasitic  c=500f                               ; output bus to the readout domain
 XC2    PG   VSS  cparasitic  c=200f                               ; gate bus along the pass array
+
+* switch lines from the register to the switch row, about 150 um each
+XW1    SW1    VSS  cparasitic  c=20f
+XW2    SW2    VSS  cparasitic  c=20f
+XW3    SW3    VSS  cparasitic  c=20f
+XW4    SW4    VSS  cparasitic  c=20f
+XW5    SW5    VSS  cparasitic  c=20f
+XW6    SW6    VSS  cparasitic  c=20f
+XW7    SW7    VSS  cparasitic  c=20f
+XW8    SW8    VSS  cparasitic  c=20f
+XW9    SW9    VSS  cparasitic  c=20f
+XW10   SW10   VSS  cparasitic  c=20f
+XW11   SW11   VSS  cparasitic  c=20f
+XW12   SW12   VSS  cparasitic  c=20f
+XW13   SW13   VSS  cparasitic  c=20f
+XW14   SW14   VSS  cparasitic  c=20f
+XW15   SW15   VSS  cparasitic  c=20f
 
 .ends kusadaptldo
 
@@ -41,5 +58,53 @@ XHOLD  SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15  VOUT V
 * wire load
 XC1    VOUT VSS  cparasitic  c=500f
 XC2    PG   VSS  cparasitic  c=200f
+XW1    SW1    VSS  cparasitic  c=20f
+XW2    SW2    VSS  cparasitic  c=20f
+XW3    SW3    VSS  cparasitic  c=20f
+XW4    SW4    VSS  cparasitic  c=20f
+XW5    SW5    VSS  cparasitic  c=20f
+XW6    SW6    VSS  cparasitic  c=20f
+XW7    SW7    VSS  cparasitic  c=20f
+XW8    SW8    VSS  cparasitic  c=20f
+XW9    SW9    VSS  cparasitic  c=20f
+XW10   SW10   VSS  cparasitic  c=20f
+XW11   SW11   VSS  cparasitic  c=20f
+XW12   SW12   VSS  cparasitic  c=20f
+XW13   SW13   VSS  cparasitic  c=20f
+XW14   SW14   VSS  cparasitic  c=20f
+XW15   SW15   VSS  cparasitic  c=20f
 
 .ends kusadaptldo_held
+
+* ------------------------------------------------------------------------------
+* switch lines brought out
+* ------------------------------------------------------------------------------
+* The same macro with the switch lines as pins, for benches whose own
+* switch-driver cells set a code that the register would not start in.
+
+.subckt kusadaptldo_lines VIN VSS VREF IBIAS VOUT SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15
+
+XCORE  VIN  VSS  VREF  VFB  IBIAS  PG  VOUT  ldo_core
+XPASS  VIN  PG   VOUT                        ldo_pass
+XDIV   VOUT VFB  VSS   SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15  ldo_divider
+
+* wire load
+XC1    VOUT VSS  cparasitic  c=500f
+XC2    PG   VSS  cparasitic  c=200f
+XW1    SW1    VSS  cparasitic  c=20f
+XW2    SW2    VSS  cparasitic  c=20f
+XW3    SW3    VSS  cparasitic  c=20f
+XW4    SW4    VSS  cparasitic  c=20f
+XW5    SW5    VSS  cparasitic  c=20f
+XW6    SW6    VSS  cparasitic  c=20f
+XW7    SW7    VSS  cparasitic  c=20f
+XW8    SW8    VSS  cparasitic  c=20f
+XW9    SW9    VSS  cparasitic  c=20f
+XW10   SW10   VSS  cparasitic  c=20f
+XW11   SW11   VSS  cparasitic  c=20f
+XW12   SW12   VSS  cparasitic  c=20f
+XW13   SW13   VSS  cparasitic  c=20f
+XW14   SW14   VSS  cparasitic  c=20f
+XW15   SW15   VSS  cparasitic  c=20f
+
+.ends kusadaptldo_lines

@@ -10,6 +10,11 @@ proc trim::fail {message} {
     return -code error -errorcode {TRIM} "trim: $message"
 }
 
+# A number that is neither NaN nor infinite, as ngspice can print both.
+proc trim::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
 # ------------------------------------------------------------------------------
 # figures of one sweep
 # ------------------------------------------------------------------------------
@@ -27,7 +32,7 @@ proc trim::figures {volts target middle} {
         trim::fail "middle code '$middle' is not one of the [llength $volts] codes"
     }
     foreach volt $volts {
-        if {![string is double -strict $volt] || $volt <= 0.0} {
+        if {![trim::finite $volt] || $volt <= 0.0} {
             trim::fail "VOUT of '$volt' is not a positive number"
         }
     }
@@ -67,7 +72,7 @@ proc trim::nearest {volts target} {
     set best ""
     foreach code [lsort -integer [dict keys $volts]] {
         set volt [dict get $volts $code]
-        if {![string is double -strict $volt] || $volt <= 0.0} {
+        if {![trim::finite $volt] || $volt <= 0.0} {
             trim::fail "VOUT of '$volt' at code $code is not a positive number"
         }
         if {$best eq "" || abs($volt - $target) < abs([dict get $volts $best] - $target)} {
@@ -89,7 +94,7 @@ proc trim::readLog {text name count} {
         if {![regexp "^\\s*${name}_(\\d+)\\s*=\\s*(\\S+)" $line -> index value]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![trim::finite $value]} {
             trim::fail "${name}_$index reads '$value'"
         }
         if {[dict exists $values $index]} {
@@ -119,7 +124,7 @@ proc trim::readValue {text name} {
         trim::fail "$name is printed [llength $found] times"
     }
     set value [lindex $found 0]
-    if {![string is double -strict $value]} {
+    if {![trim::finite $value]} {
         trim::fail "$name reads '$value'"
     }
     return $value
