@@ -418,3 +418,48 @@ Attempt 3 of the design notes, section 27, was read for faults before its rows w
      - low
      - Coupled charge lingers on XU and XP.
      - XP is gone with the change. The late rows are met.
+
+11. Divider trim
+================
+
+The trim changes the divider, adds a register on the readout domain's supply and four pins, and adds the register's flow. Two cases of the plan's review and the findings of one reviewer with no part in the trim, who had the specification, the architecture and the changed files only, are listed below. The reviewer read the netlists and scripts, ran the divider alone at seven resistor and transistor corner pairs and the routed logic alone in ngspice and Icarus, and did not run the macro. The table below gives each case and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P3
+     - Shorting one 50 kOhm unit is a 0.83 % step, an sg13_hv switch in series at a 0.34 V tap has about 0.86 V of gate drive at ss and -40 C, the register's code is unknown until RST_N acts, and a pin driven high while VOUT is down feeds VOUT.
+     - medium
+     - Each code grounds one tap through an sg13_hv NMOS (20/0.45 um, 160 Ohm to 410 Ohm on), so every switch sees the full 1.2 V of gate drive. The 15 segments are graded from 11.3 kOhm to 25.3 kOhm so that each step is 0.23 % of VOUT. With every switch off VOUT sits 1.84 % below the reset code. RST_N resets to code 8, the port table asks for it low from power-up and for a write after every power-up, and the benches drive the pins from cells powered by VOUT.
+     - trim_step (0.235 % at worst), trim_monotonic, trim_range_low and trim_range_high at three corners (trim_steps bench); trim_startup_peak, the late-reset rows and trim_top_start_peak; runs/trim.txt.
+   * - P5
+     - The register's 572 transistors in every bench would multiply CI's time.
+     - medium
+     - The register runs on its own cells only in the function, trim_startup and trim benches. The other benches hold the 15 switch-driver cells with inputs tied to code 8. The trim search writes the predicted code and its neighbours only, one run each from the reset code. CI took 10.7 minutes before the trim and CI_AFTER after it on a clean clone (.ci/run, 8 cores).
+     - .ci/run.
+   * - R1
+     - The late-reset rows claimed a start-up at the highest code, but the register's cells power up at code 8 in ngspice, and code 15 was written only after VOUT had settled.
+     - medium
+     - The startup_code bench holds the divider at code 15 from power-up through the switch-driver cells, under Gear-2, at 50 uA and 10 mA, 0 pF and 200 pF. The late-reset rows now say what they run.
+     - trim_top_start_peak (1.2194 V at worst) and trim_top_start_time.
+   * - R2
+     - tcl/trim.tcl, which picks the code and the worst steps, had no tcltest cases, and it read nan from ngspice as a number.
+     - medium
+     - tests/trim.test holds a ramp of known step, a falling step, unequal values in both orders, a tie, and missing, repeated, nan, inf and garbled lines, which must fail. Values that are not finite are refused.
+     - tclsh tests/all.tcl.
+   * - R3
+     - The flow's constraints launch SDI and LOAD within 40 ns of a rising SCK edge, while every testbench changes them on the falling edge, 50 ns after the rise.
+     - low
+     - Not changed. Both leave more than 45 ns of setup at 10 MHz. The port timing of the datasheet, section 10, gives the flow's window, which a readout domain that launches on the rising edge meets.
+     - trim_slack (flow constraints); trim_logic and the function bench (falling-edge launch).
+   * - R4
+     - The switch lines, the taps and the serial pins had no estimated wire loads.
+     - low
+     - 20 fF on each switch line in the top level and 2 fF on each tap in the divider. The serial pins are loaded by the pin cells of the benches.
+     - Every bench of the top level.

@@ -200,9 +200,8 @@ while 1 {
 if {[catch {trim::nearest $volts $target} best]} {
     die $best
 }
-foreach code [lsort -integer [dict keys $volts]] {
-    puts [format "vout_code_%d = %.6f" $code [dict get $volts $code]]
-}
+puts [format "codes_written = %d" [expr {[dict size $volts] - 1}]]
+puts [format "trimmed_vout = %.6f" [dict get $volts $best]]
 puts [format "untrimmed_error_pct = %.4f" [expr {($reset / $target - 1.0) * 100.0}]]
 puts [format "trim_code = %d" $best]
 puts [format "trimmed_error_pct = %.4f" [expr {abs([dict get $volts $best] / $target - 1.0) * 100.0}]]

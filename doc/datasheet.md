@@ -28,20 +28,27 @@ The signal path is shown below.
  IBIAS ─▶ adaptive bias (NBIAS, NSENSE, PBIAS) ── held bleed, 20 Isense ── VOUT │
            EAO ── Rz 250 Ohm (rppd) ── Cc 9.6 pF (cap_cmim) ── VOUT            │
            PG ── 1 pF (cap_cmim) ── VOUT                                       │
-           VOUT ── 1 unit ── VFB ── 11 units ── VSS   (rhigh, 50 kOhm each) ───┘
+           VOUT ── 1 unit ── VFB ── 11 units at code 8 ── VSS  (rhigh, trimmed) ┘
+ SCK, SDI, LOAD, RST_N ─▶ trim register (on VOUT) ── one-hot switches to VSS
 ```
 
 ## 3. Ports
 
-The macro has five ports.
+The macro has nine ports. The four trim pins belong to the readout domain and must be driven from cells powered by VOUT, so that no pin is high while VOUT is down.
 
 | Port  | Direction | Range                 | Notes                                                    |
 |-------|-----------|-----------------------|----------------------------------------------------------|
 | VIN   | supply    | 2.5 V to 3.6 V        | bulk of every PMOS but the follower, whose well is PG    |
 | VSS   | ground    | 0 V                   | substrate                                                |
-| VOUT  | output    | 1.2 V, 50 uA to 10 mA | 0 pF to 200 pF on chip                                   |
+| VOUT  | output    | 1.2 V, 50 uA to 10 mA | 0 pF to 200 pF on chip; also the trim register's supply  |
 | VREF  | input     | 1.1 V                 | from the reference through 20 kOhm, gate load only       |
 | IBIAS | input     | 2 uA into the pin     | drawn by an NMOS diode, from the chip's PMOS bias mirror |
+| SCK   | input     | 0 to VOUT             | trim serial clock, 10 MHz at most                        |
+| SDI   | input     | 0 to VOUT             | trim serial data, MSB first                              |
+| LOAD  | input     | 0 to VOUT             | moves the shifted code into the register                 |
+| RST_N | input     | 0 to VOUT             | asynchronous reset to code 8, active low                 |
+
+RST_N must be held low from power-up until VOUT is up, and the code must be written again after every power-up (section 10).
 
 ## 4. Operating conditions
 
