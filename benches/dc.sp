@@ -22,6 +22,11 @@ CLOAD  vout  0     200p
 
 XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
+* The operating point at the first load starts from VOUT at its target. At
+* ss_cold and 3.6 V one mismatch sample found no operating point from 0 V
+* once the switch-driver cells were on VOUT.
+.nodeset v(vout)=1.2
+
 * ------------------------------------------------------------------------------
 * sweep and figures
 * ------------------------------------------------------------------------------

@@ -23,21 +23,6 @@ XHOLD  SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15  VOUT  
 * wire load
 XC1    VOUT   VSS     cparasitic  c=500f
 XC2    PGGATE VSS     cparasitic  c=200f
-XW1    SW1    VSS  cparasitic  c=20f
-XW2    SW2    VSS  cparasitic  c=20f
-XW3    SW3    VSS  cparasitic  c=20f
-XW4    SW4    VSS  cparasitic  c=20f
-XW5    SW5    VSS  cparasitic  c=20f
-XW6    SW6    VSS  cparasitic  c=20f
-XW7    SW7    VSS  cparasitic  c=20f
-XW8    SW8    VSS  cparasitic  c=20f
-XW9    SW9    VSS  cparasitic  c=20f
-XW10   SW10   VSS  cparasitic  c=20f
-XW11   SW11   VSS  cparasitic  c=20f
-XW12   SW12   VSS  cparasitic  c=20f
-XW13   SW13   VSS  cparasitic  c=20f
-XW14   SW14   VSS  cparasitic  c=20f
-XW15   SW15   VSS  cparasitic  c=20f
 
 .ends kusadaptldo_loop
 

@@ -61,21 +61,5 @@ XM15  P15   SW15  VSS   VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=4
 
 * wire load
 XC1   VFB   VSS   cparasitic  c=30f                               ; tap to the amplifier input
-* trim taps, a few um each from the segment row to the switches
-XC2    P1    VSS   cparasitic  c=2f
-XC3    P2    VSS   cparasitic  c=2f
-XC4    P3    VSS   cparasitic  c=2f
-XC5    P4    VSS   cparasitic  c=2f
-XC6    P5    VSS   cparasitic  c=2f
-XC7    P6    VSS   cparasitic  c=2f
-XC8    P7    VSS   cparasitic  c=2f
-XC9    P8    VSS   cparasitic  c=2f
-XC10   P9    VSS   cparasitic  c=2f
-XC11   P10   VSS   cparasitic  c=2f
-XC12   P11   VSS   cparasitic  c=2f
-XC13   P12   VSS   cparasitic  c=2f
-XC14   P13   VSS   cparasitic  c=2f
-XC15   P14   VSS   cparasitic  c=2f
-XC16   P15   VSS   cparasitic  c=2f
 
 .ends ldo_divider
