@@ -42,7 +42,7 @@ XS1   P1    VSS   VSS   rhigh  w=1u  l=17.02u b=0                 ; all switches
 * tap switches
 * Taps sit at 0.4 V or less, so a 1.2 V gate drive from the readout domain
 * turns an sg13_hv NMOS to VSS fully on at every corner. 160 to 410 Ohm on,
-* 2 % of the smallest segment, and under 1 nA off at 125 C.
+* at most 4 % of the smallest segment, and under 1 nA off at 125 C.
 XM1   P1    SW1   VSS   VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=4
 XM2   P2    SW2   VSS   VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=4
 XM3   P3    SW3   VSS   VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=4

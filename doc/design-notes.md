@@ -236,3 +236,11 @@ With the trim register on its own cells (572 sg13_lv transistors) and powered fr
 Backward Euler (maxord=1) with a 1 fF capacitor from every node to ground (cshunt) carries the function bench, the trim search and the register's start-up at RST_N low through at every corner. Both stay out of the locked start-up and transient benches, because Backward Euler damps. On a 1.5 us ramp at tt and 0 pF it read the start-up peak 8 mV low against Gear-2 (1.2849 V against 1.2929 V), and still 8 mV low at a 5 ns step. The start-up bench therefore holds the switch-driver cells at the reset code under Gear-2, as the other benches do. With RST_N low from power-up the register is at the reset code once its cells can drive, and the hv switches need about 0.7 V of gate drive, so the divider sees the same code. The register's own start-up runs in the trim_startup bench, whose 10 us ramp reads the peak within 1 mV of Gear-2 at tt (1.1992 V against 1.2001 V). The pin cells there and in the function bench switch in 0.1 ns.
 
 One case is still not simulated. With the reset missed at power-up, the register's flip-flops power up undecided, and at ss_cold ngspice stops at 3.95 us under both methods. The late-reset rows therefore run at tt and ff_hot, and the case stays listed in signoff/pending. At tt and ff_hot the cells come up at code 8 (the flip-flops settle at Q = 0, and bit 3 is stored inverted), so a start-up at the highest code is run apart, on the startup_code bench, with the switch-driver cells holding code 15 from power-up under Gear-2 at every corner.
+
+## 33. Rows that the trim left without a value
+
+The signoff run of commit ef02e25 (make datasheet) ended in SIGNOFF FAIL with three locked rows unmeasured, and the trim did not land.
+
+The dc bench found no operating point at ss_cold, 3.6 V and mismatch sample 22. Gmin and source stepping both failed, and the bench keeps ngspice's transient fallback off. With SW8's gate tied to VOUT and no switch-driver cells, all 22 samples converged (signoff sim, --samples 22), so the held cells are the cause. A nodeset of VOUT, of the switch lines and of the cells' inner nodes, gmin of 1e-10, larger itl1, gminsteps and srcsteps, cshunt, and the transient fallback switched on (6 of 22 failed then) did not help. The cause inside the cells was not found and is not fixed.
+
+The function bench at ss_cold stopped at 62.4 us, during the write, and trim_startup's late-reset case at tt at 15.4 us, also during its write. Both had passed in single runs before 20 fF of wire load went on each switch line and 2 fF on each tap, which fits the chaotic behaviour of section 32. The loads were taken out again, and signoff was not run on that state. A 500 Ohm and 5 pF filter between VOUT and the register's supply let the ss_cold write pass in one diagnostic run; it was not adopted as a block. Both items stand in signoff/pending.
