@@ -22,9 +22,7 @@ CLOAD  vout  0     200p
 
 XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 
-* The operating point at the first load starts from VOUT at its target. At
-* ss_cold and 3.6 V one mismatch sample found no operating point from 0 V
-* once the switch-driver cells were on VOUT.
+* The operating point at the first load starts from VOUT at its target.
 .nodeset v(vout)=1.2
 
 * ------------------------------------------------------------------------------
@@ -37,7 +35,12 @@ XDUT   vin   0     vref  ibias vout  kusadaptldo_held
 * The fallback is switched off so such a point stops the sweep instead.
 optran 1 1 1 0 10u 0
 
-dc iload 50u 10m 50u
+* The sweep runs from full load down. At 50 uA, ss_cold and 3.6 V Newton
+* found no operating point from scratch for one mismatch sample once the
+* switch-driver cells were on VOUT; from 10 mA the sweep reaches the point by
+* continuation, at the VOUT that the same sample reads with the cells
+* replaced by ties (design notes, section 33).
+dc iload 10m 50u -50u
 
 * A sweep that stops early leaves a short or foreign plot behind and the
 * script carries on, so figures are printed only for the full 200 points.
@@ -45,8 +48,8 @@ let points = length(v(vout))
 if points = 200
   let vout_min    = vecmin(v(vout))
   let vout_max    = vecmax(v(vout))
-  let vout_2m     = v(vout)[39]
-  let load_reg_mv = abs(v(vout)[0] - v(vout)[199]) * 1000
+  let vout_2m     = v(vout)[160]
+  let load_reg_mv = abs(v(vout)[199] - v(vout)[0]) * 1000
   print vout_min
   print vout_max
   print load_reg_mv
