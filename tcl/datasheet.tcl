@@ -239,6 +239,7 @@ proc rowCells {row name} {
 set header {Row Parameter Min Typ Max Unit Limit "Worst at" Verdict Source Bench}
 set specRows {}
 set ownRows {}
+set trimRows {}
 set specShort {}
 set ownShort {}
 foreach name $names {
@@ -252,6 +253,10 @@ foreach name $names {
     if {[dict get $row locked]} {
         lappend specRows [rowCells $row $name]
         lappend specShort $short
+    } elseif {[string match trim_* $name]} {
+        # the trim's rows have their own table in the trim section
+        lappend trimRows [rowCells $row $name]
+        lappend ownShort $short
     } else {
         lappend ownRows [rowCells $row $name]
         lappend ownShort $short
@@ -400,7 +405,7 @@ set version [dict get $macroReport version]
 set date [clock format [file mtime build/signoff/$macro/report.json] -format %Y-%m-%d -gmt 1]
 # The run is named by the last commit that changed a file that the runs read,
 # and by any such file changed since. The document generators do not count.
-set design [list spice benches layout model signoff tcl tests/faults \
+set design [list spice benches layout model rtl flow signoff tcl tests/faults \
     ":!tcl/datasheet.tcl" ":!tcl/plots.tcl" ":!tcl/sheet.tcl" ":!signoff/pending"]
 if {[catch {exec git log -1 --format=%h -- {*}$design} commit] || $commit eq ""} {
     fail "git log found no commit of the design files: $commit"
@@ -423,6 +428,7 @@ set blocks [dict create \
     run           $runText \
     spec          [sheet::markdown $header $specRows] \
     own           [sheet::markdown $header $ownRows] \
+    trim          [sheet::markdown $header $trimRows] \
     spec_short    [sheet::markdown $shortHeader $specShort] \
     own_short     [sheet::markdown $shortHeader $ownShort] \
     model         [sheet::markdown $modelHeader $modelRows] \

@@ -102,14 +102,14 @@ Rows of the project's own guard the transients between the specification's rows,
 | fullstep_low      | ≥ 1.05 V | 1.0741 V          | ff_hot cload=0                                  | extracted core                                                  |
 | startup_time_0pf  | ≤ 20 us  | 6.46 us           | ss_cold cload=0 iload=10m vdd=3.3               | extracted core                                                  |
 | startup_peak_0pf  | ≤ 1.32 V | 1.1997 V          | ff_hot cload=0 iload=10m vdd=3.3                | extracted core                                                  |
-| startup_fast_peak | ≤ 1.32 V | 1.3441 V, unmet   | ss_cold cload=200p iload=50u tramp=1.5u vdd=3.3 | extracted core                                                  |
+| startup_fast_peak | ≤ 1.32 V | 1.3443 V, unmet   | ss_cold cload=200p iload=50u tramp=1.5u vdd=3.3 | extracted core                                                  |
 | startup_fast_time | ≤ 20 us  | 5.761 us          | tt cload=0 iload=50u tramp=1.5u vdd=3.3         | extracted core                                                  |
 | startup_fast_ring | ≤ 5 us   | 8.1638 us, unmet  | ss_cold cload=0 iload=50u tramp=1.5u vdd=3.3    | extracted core                                                  |
-| fastedge_high     | ≤ 1.32 V | 1.3807 V, unmet   | ff_hot cload=0 tedge=300n                       | extracted core                                                  |
-| fastedge_low      | ≥ 1.05 V | 0.9954 V, unmet   | ff_hot cload=0 tedge=300n                       | extracted core                                                  |
+| fastedge_high     | ≤ 1.32 V | 1.3806 V, unmet   | ff_hot cload=0 tedge=300n                       | extracted core                                                  |
+| fastedge_low      | ≥ 1.05 V | 0.9952 V, unmet   | ff_hot cload=0 tedge=300n                       | extracted core                                                  |
 | fastedge_ring     | ≤ 5 us   | 2.015 us          | ff_hot cload=200p tedge=300n                    | extracted core                                                  |
 | held_over_margin  | ≥ 45 deg | -174.7 deg, unmet | ff_hot cload=200p hold_over=3u iload=50u        | extracted core                                                  |
-| held_under_margin | ≥ 45 deg | 2.84 deg, unmet   | tt cload=200p hold_under=3u iload=50u           | extracted core                                                  |
+| held_under_margin | ≥ 45 deg | 2.86 deg, unmet   | tt cload=200p hold_under=3u iload=50u           | extracted core                                                  |
 | late_peak         | ≤ 1.32 V | 1.2273 V          | ff_hot iload=10m tbias=30u tref=0               | extracted core                                                  |
 | late_low          | ≥ -0.1 V | 3.80e-06 V        | tt iload=10m tbias=30u tref=30u                 | extracted core                                                  |
 | late_settling     | ≤ 20 us  | 3.9229 us         | ss_cold iload=50u tbias=30u tref=30u            | extracted core                                                  |
@@ -121,7 +121,7 @@ Rows of the project's own guard the transients between the specification's rows,
 | pg_pole_10m       | ≥ 25 MHz | 31.21 MHz         | ff_hot                                          | model, extracted core                                           |
 <!-- end of own_short -->
 
-The own rows for faster edges are not all met. With 300 ns load edges the full-range step reads 0.9954 V to 1.3807 V at ff_hot and 0 pF, and a 1.5 us supply ramp at 50 uA peaks at 1.3441 V at ss_cold and 200 pF and rings down to 1 % in 8.16 us (signoff run, extracted core). With either detector of the transient boost held on, the loop at PG has too little margin at 50 uA. These rows stay in signoff/pending with three recorded attempts (design notes, section 27).
+The own rows for faster edges are not all met. With 300 ns load edges the full-range step reads 0.9952 V to 1.3806 V at ff_hot and 0 pF, and a 1.5 us supply ramp at 50 uA peaks at 1.3443 V at ss_cold and 200 pF and rings down to 1 % in 8.16 us (signoff run, extracted core). With either detector of the transient boost held on, the loop at PG has too little margin at 50 uA. These rows stay in signoff/pending with three recorded attempts (design notes, section 27).
 
 At 10 mA the macro draws 325 uA to 414 uA from VIN beyond the load, over the three corners, 2.5 V and 3.6 V and 30 mismatch samples (rest bench), and the held bleed, twenty sense currents, takes about 200 uA of it. Supply dips below 2.5 V are outside the specified range and are not covered. A dip from 3.3 V to 1.6 V and back at 1 V/us lets VOUT reach about 1.33 V at ss_cold on the way back, because the loop winds up in dropout (design review, finding B5; run on the schematic before the core was drawn).
 

@@ -239,8 +239,8 @@ One case is still not simulated. With the reset missed at power-up, the register
 
 ## 33. Rows that the trim left without a value
 
-The signoff run of commit ef02e25 (make datasheet) ended in SIGNOFF FAIL with three locked rows unmeasured, and the trim did not land.
+The signoff run of commit ef02e25 (make datasheet) ended in SIGNOFF FAIL with three locked rows unmeasured, and the trim did not land then.
 
-The dc bench found no operating point at ss_cold, 3.6 V and mismatch sample 22. Gmin and source stepping both failed, and the bench keeps ngspice's transient fallback off. With SW8's gate tied to VOUT and no switch-driver cells, all 22 samples converged (signoff sim, --samples 22), so the held cells are the cause. A nodeset of VOUT, of the switch lines and of the cells' inner nodes, gmin of 1e-10, larger itl1, gminsteps and srcsteps, cshunt, and the transient fallback switched on (6 of 22 failed then) did not help. The cause inside the cells was not found and is not fixed.
+The dc bench found no operating point at 50 uA, ss_cold, 3.6 V and mismatch sample 22. Gmin and source stepping both failed, and the bench keeps ngspice's transient fallback off. A nodeset of VOUT, of the switch lines and of the cells' inner nodes, gmin of 1e-10, larger itl1, gminsteps and srcsteps, and cshunt did not help. The solution exists. In copies of the sample's deck, the same sweep with the switch-driver cells replaced by ties converged and read 1.1922 V at 50 uA. With the cells in place, the sweep run from 10 mA down to 50 uA reached the same 1.1922 V by continuation. The forward sweep also converged with rshunt lowered to 1e10 Ohm, at 1.1918 V. This sample's VOUT falls by 2.17 mV from 10 mA to 50 uA, against 0.18 mV in the others, with VFB 6.7 mV below VREF at 50 uA. Fix: the dc bench sweeps from full load down. All 30 samples at ss_cold and 3.6 V then gave values, 1.1887 V to 1.2017 V (signoff sim --samples 30). The whole run of the datasheet's revision measured every sample at every corner.
 
-The function bench at ss_cold stopped at 62.4 us, during the write, and trim_startup's late-reset case at tt at 15.4 us, also during its write. Both had passed in single runs before 20 fF of wire load went on each switch line and 2 fF on each tap, which fits the chaotic behaviour of section 32. The loads were taken out again, and signoff was not run on that state. A 500 Ohm and 5 pF filter between VOUT and the register's supply let the ss_cold write pass in one diagnostic run; it was not adopted as a block. Both items stand in signoff/pending.
+The function bench at ss_cold stopped at 62.4 us, during the write, and trim_startup's late-reset case at tt at 15.4 us, also during its write. Both had 20 fF of wire load on each switch line and 2 fF on each tap. Without those loads both ran through in single runs: a 0.2886 % error and a 0.9193 % write step at ss_cold, and a 1.2292 V peak in the late-reset case. They also ran through in the whole run. In a copy of the ss_cold function deck with the 20 fF loads put back, ngspice stopped again at 62.4 us, with the trouble reported on VREF. With 1 pF more on VREF it stopped at 62.3 us. Under Gear-2, and under Backward Euler with reltol at 1e-3, it stopped at 4.87 us during power-up. This fits the chaotic behaviour of section 32. A 500 Ohm and 5 pF filter between VOUT and the register's supply let the loaded ss_cold write pass in one diagnostic run, and was not adopted as a block. The loads stay out, and review finding R4 stays open in signoff/pending. The lines' capacitance will come from the drawn macro's extraction.
