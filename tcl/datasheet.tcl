@@ -151,7 +151,12 @@ proc benchSource {name bench} {
     }
     set full [join $parts ", "]
     set label [expr {[llength $extracted] > 0 ? "extracted [lindex $extracted 0]" : "schematic"}]
-    if {[file exists $folder/command.log]} {
+    # the register on its own cells, where it acts during the run
+    if {"trim register" in $schematic} {
+        append label ", trim register"
+    }
+    # the model bench is the one command bench that runs the Verilog-A model
+    if {$bench eq "model"} {
         return [list "model, $label" "Verilog-A model fitted to runs of the $full"]
     }
     return [list $label $full]
