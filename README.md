@@ -144,7 +144,7 @@ At 10 mA the macro draws 325 uA to 414 uA from VIN beyond the load, over the thr
 
 The first extraction moved the loop's margin from 60.9 deg to 56.6 deg and the full load step's lowest VOUT from 1.072 V to 1.061 V. After changes to the layout and the transient boost they read 58.4 deg and 1.074 V, and the quiescent current rose from 39.3 uA to 42.9 uA; the design notes (sections 16 to 21) and the design review (section 7) give the causes and the changes. Two findings stay open there (E9 and E10): at the ss_cold_bcs crossing with 200 pF the release peak reaches 1.3225 V in one of 30 mismatch samples, above the 1.32 V limit, and the under detector's window at ss_cold has a thin margin against the amplifier's offset.
 
-The crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt) and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt) are run outside CI and committed, both with the extracted core. At the crossings the supply steps stay between 1.091 V and 1.302 V (ss_hot_low, 50 uA, 0 pF) and the load step between 1.066 V (ss_hot_low, 0 pF) and 1.302 V (ss_cold_bcs, 200 pF). Over 30 mismatch samples at those crossings (signoff sim of the crossings configuration with `--samples 30`, not recorded in runs/) the supply steps stay between 1.0834 V and 1.3053 V and the load step's lowest VOUT between 1.0591 V and 1.0708 V. The load step's highest VOUT at ss_cold_bcs and 200 pF reaches 1.3225 V in one of 30 samples, the open finding above, which runs/crossings.txt records against both of the step's limits. At each row's worst case, 30 samples keep every row met: the phase margin at least 57.7 deg, the load step between 1.0668 V and 1.2953 V and the supply steps between 1.0966 V and 1.2878 V (runs/mismatch.txt). The rest rows hold in each of 200 samples at every corner, at 50 uA and 3.6 V where they read worst, with at most 2.90 nA of gate sink, 9.32 nA of tail boost and 0.233 uA of clamp current, all at ff_hot (`make yield`, runs/yield.txt).
+The crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt) and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt) are run outside CI and committed, both with the extracted core, on the circuit before the divider trim; they are not run again on the trimmed divider yet. At the crossings the supply steps stay between 1.091 V and 1.302 V (ss_hot_low, 50 uA, 0 pF) and the load step between 1.066 V (ss_hot_low, 0 pF) and 1.302 V (ss_cold_bcs, 200 pF). Over 30 mismatch samples at those crossings (signoff sim of the crossings configuration with `--samples 30`, not recorded in runs/) the supply steps stay between 1.0834 V and 1.3053 V and the load step's lowest VOUT between 1.0591 V and 1.0708 V. The load step's highest VOUT at ss_cold_bcs and 200 pF reaches 1.3225 V in one of 30 samples, the open finding above, which runs/crossings.txt records against both of the step's limits. At each row's worst case, 30 samples keep every row met: the phase margin at least 57.7 deg, the load step between 1.0668 V and 1.2953 V and the supply steps between 1.0966 V and 1.2878 V (runs/mismatch.txt). The rest rows hold in each of 200 samples at every corner, at 50 uA and 3.6 V where they read worst, with at most 2.90 nA of gate sink, 9.32 nA of tail boost and 0.233 uA of clamp current, all at ff_hot (`make yield`, runs/yield.txt).
 
 The 1 MHz supply rejection is printed unmet. Near the loop's crossing it is set by |1 + T| and by the lag of the supply feedforward's sensor, and the design notes (section 23) record three attempts at it, one of which met it on the extracted core but broke the model's agreement. The rows and parts that are not built yet stand in signoff/pending, which `make check` prints.
 

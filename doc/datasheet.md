@@ -305,7 +305,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | miller_plates_swapped | signoff/ldo_core.toml    | pass   | caught by lvs:ldo_core: in the layout, port VOUT lacks 1 cap_cmim bottom plate and also has 1 cap_cmim top plate; unmatched nets of the layout: net@(418.355,9.75) (1 cap_cmim bottom plate, 1 rppd end); unmatched nets of the schematic: xcomp/cz (1 cap_cmim top plate, 1 rppd end) |
 <!-- end of faults -->
 
-Outside CI, the block benches and the supply and load steps were run at six crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt), and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt), both on the extracted core of this revision's circuit. The crossings record now holds the release peak at ss_cold_bcs over 30 samples, 1.3225 V in sample 8 against 1.32 V (open finding E9). The rest rows were run over 200 fixed-seed samples at each corner on this revision, at 50 uA and 3.6 V where they read worst (`make yield`, runs/yield.txt), and every sample holds them, with at most 2.90 nA of gate sink, 9.32 nA of tail boost and 0.233 uA of clamp current (ff_hot). The same run gives each detector's distance from its threshold, as the current into its excess node that turns it on with the loop closed. The least is at ss_cold, 0.35 uA for the under detector (1.37 uA on average, 0.33 uA one sigma) and 0.39 uA for the over detector (open finding E10).
+Outside CI, the block benches and the supply and load steps were run at six crossings of the supply, temperature and passive corners (`make crossings`, runs/crossings.txt), and 30 mismatch samples at each row's worst case (`make mismatch`, runs/mismatch.txt), both on the extracted core of the circuit before the divider trim (commits cc84b63 and 9de34e6), whose divider was a fixed string of twelve units. The crossings record now holds the release peak at ss_cold_bcs over 30 samples, 1.3225 V in sample 8 against 1.32 V (open finding E9). The rest rows were run over 200 fixed-seed samples at each corner on the same circuit before the trim (commit 7d50395), at 50 uA and 3.6 V where they read worst (`make yield`, runs/yield.txt), and every sample holds them, with at most 2.90 nA of gate sink, 9.32 nA of tail boost and 0.233 uA of clamp current (ff_hot). The same run gives each detector's distance from its threshold, as the current into its excess node that turns it on with the loop closed. The least is at ss_cold, 0.35 uA for the under detector (1.37 uA on average, 0.33 uA one sigma) and 0.39 uA for the over detector (open finding E10).
 
 ## 13. Open items
 
