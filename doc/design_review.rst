@@ -441,7 +441,7 @@ The trim changes the divider, adds a register on the readout domain's supply and
    * - P5
      - The register's 572 transistors in every bench would multiply CI's time.
      - medium
-     - The register runs on its own cells only in the function, trim_startup and trim benches. The other benches hold the 15 switch-driver cells with inputs tied to code 8. The trim search writes the predicted code and its neighbours only, one run each from the reset code. CI took 10.7 minutes before the trim and CI_AFTER after it on a clean clone (.ci/run, 8 cores).
+     - The register runs on its own cells only in the function, trim_startup and trim benches. The other benches hold the 15 switch-driver cells with inputs tied to code 8. The trim search writes the predicted code and its neighbours only, one run each from the reset code. CI took 10.7 minutes before the trim and 27.3 minutes after it on a clean clone (.ci/run, 8 cores, exit 0 on commit 0b939b7).
      - .ci/run.
    * - R1
      - The late-reset rows claimed a start-up at the highest code, but the register's cells power up at code 8 in ngspice, and code 15 was written only after VOUT had settled.
