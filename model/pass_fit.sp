@@ -62,6 +62,19 @@ while k < 6
   let igate  = i(vsg)
   write pass_ac_{$tag}.raw idrain igate
   setplot dc1
+
+  * Gate to VOUT at 1 mA, from the gate current with the drain driven. The
+  * drain current under gate drive also holds the channel's transcapacitance.
+  if k = 2
+    alter @VSG[acmag] = 0
+    alter @VDRN[acmag] = 1
+    ac dec 1 100 1meg
+    let igate = i(vsg)
+    write pass_acd.raw igate
+    setplot dc1
+    alter @VSG[acmag] = 1
+    alter @VDRN[acmag] = 0
+  end
   let k = k + 1
 end
 .endc

@@ -5,8 +5,14 @@
 .subckt ldo_pass VIN PG VOUT
 
 * pass device
-* 2 um fingers, the sense device's own width, so that the sense finger
-* drawn inside the array matches its neighbours at 1:1000.
-XM1   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=2000u l=0.5u ng=1000 ; 10 mA at VSG 1.1 V at ss and -40 C, gate capacitance kept low
+* 1000 fingers of 2 um, the sense device's own width, so that a sense finger
+* drawn inside the array matches its neighbours at 1:1000. Written as the
+* five rows of 200 fingers that are drawn: one instance of 1000 fingers gives
+* the kit's model a drain transcapacitance twenty times too large.
+XM1   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=400u  l=0.5u ng=200 ; 10 mA at VSG 1.1 V at ss and -40 C, gate capacitance kept low
+XM2   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=400u  l=0.5u ng=200
+XM3   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=400u  l=0.5u ng=200
+XM4   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=400u  l=0.5u ng=200
+XM5   VOUT  PG    VIN   VIN  sg13_hv_pmos  w=400u  l=0.5u ng=200
 
 .ends ldo_pass

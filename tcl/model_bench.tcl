@@ -131,12 +131,13 @@ foreach {tag supply} $fits {
     set pass [model::ekv $vsgs $loads $celsius]
 
     # gate capacitance at 1 mA, read at 1 MHz. VSG's AC drive moves the gate
-    # down, so both currents lag by the capacitances.
+    # down, and the drain's drive moves VOUT up, so the gate current lags.
     set gate [acPlot pass_ac_2]
     set frequencies [rawfile::frequencies $gate]
     set w [expr {2.0 * $model::pi * 1e6}]
     set cGate [expr {-[lindex [model::at $frequencies [rawfile::vector $gate i(igate)] 1e6] 1] / $w}]
-    set cGd   [expr {-[lindex [model::at $frequencies [rawfile::vector $gate i(idrain)] 1e6] 1] / $w}]
+    set drain [acPlot pass_acd]
+    set cGd   [expr {-[lindex [model::at [rawfile::frequencies $drain] [rawfile::vector $drain i(igate)] 1e6] 1] / $w}]
     set cGs   [expr {$cGate - $cGd}]
     if {$cGd <= 0.0 || $cGs <= 0.0} {
         die [format "pass gate capacitances are not positive: %.3g F to VIN, %.3g F to VOUT" $cGs $cGd]
