@@ -31,8 +31,17 @@ CLOAD  vout  0     200p
 * shifts the code MSB first on four rising SCK edges and loads it on a fifth
 * with LOAD high, at 10 MHz.
 
+* SCK is a PWL so that every corner of its edges is a breakpoint. As a
+* pulse, ngspice dropped the breakpoint at the end of the fifth rise, took
+* one 2 ns step across the edge, and the cells' Newton iteration diverged
+* (design notes, section 35).
+
 VRST   rst_in  0   pwl(0 0 20u 0 20.0001u 1.2)
-VSCK   sck_in  0   pulse(0 1.2 {twrite} 0.1n 0.1n 49.9n 100n 5)
+VSCK   sck_in  0   pwl(0 0 {twrite}      0 {twrite+0.1n}   1.2 {twrite+50n}  1.2 {twrite+50.1n}  0
++                      {twrite+100n} 0 {twrite+100.1n} 1.2 {twrite+150n} 1.2 {twrite+150.1n} 0
++                      {twrite+200n} 0 {twrite+200.1n} 1.2 {twrite+250n} 1.2 {twrite+250.1n} 0
++                      {twrite+300n} 0 {twrite+300.1n} 1.2 {twrite+350n} 1.2 {twrite+350.1n} 0
++                      {twrite+400n} 0 {twrite+400.1n} 1.2 {twrite+450n} 1.2 {twrite+450.1n} 0)
 VSDI   sdi_in  0   pwl(0 0 {twrite-50n} 0 {twrite-49.9n} {1.2*bit(code,8)}
 +                      {twrite+50n} {1.2*bit(code,8)} {twrite+50.1n} {1.2*bit(code,4)}
 +                      {twrite+150n} {1.2*bit(code,4)} {twrite+150.1n} {1.2*bit(code,2)}

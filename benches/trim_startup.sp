@@ -34,9 +34,16 @@ CLOAD  vout  0     {cload+1f}
 * up at every corner, since writes during the cells' power-up stop the
 * simulator (design notes, section 32).
 
+* SCK is a PWL, as in the function bench, so that every edge corner is a
+* breakpoint (design notes, section 35).
+
 .param twrite = 15u
 VRST   rst_in  0   pwl(0 {1.2*late_reset} 30u {1.2*late_reset} 30.0001u 0 31u 0 31.0001u 1.2)
-VSCK   sck_in  0   pulse(0 {1.2*late_reset} {twrite} 0.1n 0.1n 49.9n 100n 5)
+VSCK   sck_in  0   pwl(0 0 {twrite}      0 {twrite+0.1n}   {1.2*late_reset} {twrite+50n}  {1.2*late_reset} {twrite+50.1n}  0
++                      {twrite+100n} 0 {twrite+100.1n} {1.2*late_reset} {twrite+150n} {1.2*late_reset} {twrite+150.1n} 0
++                      {twrite+200n} 0 {twrite+200.1n} {1.2*late_reset} {twrite+250n} {1.2*late_reset} {twrite+250.1n} 0
++                      {twrite+300n} 0 {twrite+300.1n} {1.2*late_reset} {twrite+350n} {1.2*late_reset} {twrite+350.1n} 0
++                      {twrite+400n} 0 {twrite+400.1n} {1.2*late_reset} {twrite+450n} {1.2*late_reset} {twrite+450.1n} 0)
 VSDI   sdi_in  0   pwl(0 0 {twrite-50n} 0 {twrite-49.9n} {1.2*late_reset} {twrite+350n} {1.2*late_reset} {twrite+350.1n} 0)
 VLOAD  load_in 0   pwl(0 0 {twrite+350n} 0 {twrite+350.1n} {1.2*late_reset} {twrite+450n} {1.2*late_reset} {twrite+450.1n} 0)
 

@@ -463,3 +463,23 @@ The trim changes the divider, adds a register on the readout domain's supply and
      - low
      - Open. 20 fF on each switch line and 2 fF on each tap were added, and then taken out again: with them, the serial write of the function bench at ss_cold stops ngspice with 'timestep too small' (design notes, sections 32 and 33). The lines' capacitance is left to the drawn macro's extraction. The serial pins are loaded by the pin cells of the benches.
      - Not covered; trim_switch_line_loads in signoff/pending.
+
+12. Drawing the whole macro
+===========================
+
+The whole macro is to be drawn leaf by leaf. The sense ratio had to be settled before the pass array is drawn, and the case below gives that decision. Findings P2, T9 and T10 stand open in signoff/pending until the pass array, the straps and the compact core are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - A sense finger drawn inside the pass array matches its neighbours only at their finger width. With 10 um pass fingers that is 1:200, which would raise the quiescent current to about 49 uA and the ground current at 10 mA to about 1.6 mA.
+     - high
+     - The pass device is now 1000 fingers of 2 um, the sense device's own width, so 1:1000 and every copy's current are kept. It is written as the five rows of 200 fingers that are to be drawn, because the kit's model gives one device of 1000 fingers a drain transcapacitance twenty times that of five devices of 200. The model bench now reads the pass device's gate-to-VOUT capacitance from the gate current with the drain driven (design notes, section 34).
+     - Every row, in the signoff run named in the datasheet (section 5 there).

@@ -58,7 +58,7 @@ Each block is one hand-written SPICE subcircuit in spice/, with the reason for e
 | compensation       | spice/ldo_compensation.spice       | rppd Rz in series with cap_cmim Cc, top plate on the Rz side                                 |
 | supply feedforward | spice/ldo_supply_feedforward.spice | 5 pF sense MIM, class-AB rise and fall sensors, gain-2 mirrors into EAO, a half copy into PG |
 | transient boost    | spice/ldo_transient_boost.spice    | replica error pair as a window detector, tail boost, VOUT clamp, pass-gate sink, VOUT floor, 1 pF across the pass device |
-| pass device        | spice/ldo_pass.spice               | one 2000 um sg13_hv_pmos, 200 fingers                                                        |
+| pass device        | spice/ldo_pass.spice               | 2000 um of sg13_hv_pmos as five rows of 200 fingers of 2 um, the sense device's width        |
 | divider            | spice/ldo_divider.spice            | rhigh, 1 um wide: one unit above VFB, nine units and 16 graded segments below, 15 sg13_hv tap-to-VSS switches |
 | trim register      | spice/ldo_trim.spice               | 4-bit serial register and one-hot decoder on the kit's cells, generated from the routed netlist by tcl/logic_spice.tcl |
 | trim drivers held  | spice/ldo_trim_hold.spice          | the register's 15 sg13g2_buf_1 switch drivers, inputs tied to code 8                          |

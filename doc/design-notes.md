@@ -244,3 +244,16 @@ The signoff run of commit ef02e25 (make datasheet) ended in SIGNOFF FAIL with th
 The dc bench found no operating point at 50 uA, ss_cold, 3.6 V and mismatch sample 22. Gmin and source stepping both failed, and the bench keeps ngspice's transient fallback off. A nodeset of VOUT, of the switch lines and of the cells' inner nodes, gmin of 1e-10, larger itl1, gminsteps and srcsteps, and cshunt did not help. The solution exists. In copies of the sample's deck, the same sweep with the switch-driver cells replaced by ties converged and read 1.1922 V at 50 uA. With the cells in place, the sweep run from 10 mA down to 50 uA reached the same 1.1922 V by continuation. The forward sweep also converged with rshunt lowered to 1e10 Ohm, at 1.1918 V. This sample's VOUT falls by 2.17 mV from 10 mA to 50 uA, against 0.18 mV in the others, with VFB 6.7 mV below VREF at 50 uA. Fix: the dc bench sweeps from full load down. All 30 samples at ss_cold and 3.6 V then gave values, 1.1887 V to 1.2017 V (signoff sim --samples 30). The whole run of the datasheet's revision measured every sample at every corner.
 
 The function bench at ss_cold stopped at 62.4 us, during the write, and trim_startup's late-reset case at tt at 15.4 us, also during its write. Both had 20 fF of wire load on each switch line and 2 fF on each tap. Without those loads both ran through in single runs: a 0.2886 % error and a 0.9193 % write step at ss_cold, and a 1.2292 V peak in the late-reset case. They also ran through in the whole run. In a copy of the ss_cold function deck with the 20 fF loads put back, ngspice stopped again at 62.4 us, with the trouble reported on VREF. With 1 pF more on VREF it stopped at 62.3 us. Under Gear-2, and under Backward Euler with reltol at 1e-3, it stopped at 4.87 us during power-up. This fits the chaotic behaviour of section 32. A 500 Ohm and 5 pF filter between VOUT and the register's supply let the loaded ss_cold write pass in one diagnostic run, and was not adopted as a block. The loads stay out, and review finding R4 stays open in signoff/pending. The lines' capacitance will come from the drawn macro's extraction.
+
+## 34. The pass device's fingers
+
+The sense device is one 2 um finger, and the pass device had 200 fingers of 10 um, so a sense finger drawn inside the array could not match its neighbours. The pass device now has 1000 fingers of 2 um, and the ratio stays 1:1000. Copies scaled to a 10 um sense finger would have raised the ground current at 10 mA by the sense leg's share.
+
+Written as one sg13_hv_pmos of 1000 fingers, it stopped the model bench ("pass gate capacitances are not positive"). The fit read the gate-to-VOUT capacitance from the drain current under gate drive. For the same 2000 um at 1 mA and tt, that reading was +0.275 pF with 200 fingers of 10 um, -0.293 pF with five devices of 200 fingers of 2 um, and -5.52 pF with one device of 1000 fingers. Read instead from the gate current with the drain driven, the same three give 0.331 pF, 0.334 pF and 0.334 pF (ngspice, kit models, scratch decks). The drain current under gate drive also holds the channel's transcapacitance, and the kit's model gives one device of 1000 fingers twenty times the transcapacitance of five devices of 200. Fix: the fit reads the capacitance from the gate current with the drain driven, and the pass device is written as the five rows of 200 fingers that are drawn. At tt the model bench then reads 2.91 % undershoot error and a 34.47 MHz pass-gate pole at 10 mA, against 3.15 % and 36.14 MHz before (signoff sim, model bench). At 1 mA and tt the 2 um fingers need 7 mV less VSG than the 10 um ones (0.697 V against 0.704 V, scratch decks), and the sense finger now matches them.
+
+
+## 35. Serial writes that stopped the simulator
+
+After sections 32 and 33, a write still stopped ngspice whenever the netlist changed slightly, with no change in the circuit. Moving the 30 fF VFB load from the divider to the top level did it, and so did the drawn divider's extraction or the pass device's new fingers. Each time the function bench at ss_cold stopped at 62.4 us, or trim_startup's late-reset case at tt at 15.2 us. Both times are the fifth rising SCK edge, where LOAD moves the code into the register. SCK was a pulse source with 0.1 ns edges, and at that edge the step control crossed the edge in one step of about 2 ns, after which Newton's iteration in the cells diverged. Fix: SCK is written as a PWL source in both benches, whose every corner is a breakpoint, as the trim search's SCK already was. With it, the function bench at ss_cold reads a 0.2879 % error and a 0.9193 % write step, and trim_startup's late-reset case at tt a 1.2291 V peak (signoff sim, this revision's circuit), where both had stopped before.
+
+The late-reset case at ss_cold also ran through once its charge tolerance was lowered to 1e-16 C, below the 1 fC that a cell node holds. It then read a 1.2280 V peak, 1.2165 V at code 15 and 1.1973 V after the reset (signoff sim, a single run of about 20 minutes). That setting is not in the bench yet, so the late-reset rows still run at tt and ff_hot.
