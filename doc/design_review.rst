@@ -326,12 +326,12 @@ A review of the drawn macro raised the cases below: edges faster than the own ro
    * - T1
      - Start-up from a 1.5 us supply ramp, 50 uA and 10 mA, 0 pF and 200 pF.
      - high
-     - Open. The startup bench takes the ramp time (tramp). The peak reads 1.3443 V at ss_cold, 200 pF and 50 uA, and the ring-down to 1 % takes 8.16 us at ss_cold, 0 pF and 50 uA. VOUT is within 3 % in 5.76 us or less. At 10 mA the peak stays at 1.2005 V. Three attempts are recorded in the design notes, section 27.
+     - Open. The startup bench takes the ramp time (tramp). The peak reads 1.3438 V at ss_cold, 200 pF and 50 uA, and the ring-down to 1 % takes 8.17 us at ss_cold, 0 pF and 50 uA. VOUT is within 3 % in 5.76 us or less. At 10 mA the peak stays at 1.2005 V. Three attempts are recorded in the design notes, section 27.
      - startup_fast_peak and startup_fast_ring (pending), startup_fast_time (met).
    * - T2
      - Full-range load step with 300 ns edges, 0 pF and 200 pF.
      - high
-     - Open. The fullstep bench takes the edge time (tedge). VOUT reads 0.9952 V to 1.3806 V at ff_hot and 0 pF. It rings down to 1 % within 2.015 us of each edge. The best attempt held every corner but ff_hot and 0 pF on the schematic and lost it again on the extraction.
+     - Open. The fullstep bench takes the edge time (tedge). VOUT reads 0.9958 V to 1.3817 V at ff_hot and 0 pF. It rings down to 1 % within 1.985 us of each edge. The best attempt held every corner but ff_hot and 0 pF on the schematic and lost it again on the extraction.
      - fastedge_high and fastedge_low (pending), fastedge_ring (met).
    * - T3
      - Open finding E9, the release peak at the ss_cold_bcs crossing with 200 pF.
@@ -366,7 +366,7 @@ A review of the drawn macro raised the cases below: edges faster than the own ro
    * - P4
      - A detector that carries nothing at rest is invisible to the loop bench, yet its gain acts in the loop while it is on.
      - high
-     - Open. The loop bench holds either detector 3 uA past its threshold through a current into its excess node and breaks the loop at PG. With the over detector held, the margin reads -174.7 deg at ff_hot, 200 pF and 50 uA. With the under detector held, it reads 2.86 deg at tt, 200 pF and 50 uA. At 10 mA both read 47.08 deg or more. The window detector's outputs were sized on 1 us steps and no held-on run. The fastedge and startup benches print the ring-down, which the P4 rows name.
+     - Open. The loop bench holds either detector 3 uA past its threshold through a current into its excess node and breaks the loop at PG. With the over detector held, the margin reads -176.2 deg at ff_hot, 200 pF and 50 uA. With the under detector held, it reads 2.19 deg at tt, 200 pF and 50 uA. At 10 mA both read 45.68 deg or more. The window detector's outputs were sized on 1 us steps and no held-on run. The fastedge and startup benches print the ring-down, which the P4 rows name.
      - held_over_margin and held_under_margin (pending); fastedge_ring (met); startup_fast_ring (pending).
 
 10. Review of the fast-edge change

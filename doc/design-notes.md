@@ -252,8 +252,15 @@ The sense device is one 2 um finger, and the pass device had 200 fingers of 10 u
 Written as one sg13_hv_pmos of 1000 fingers, it stopped the model bench ("pass gate capacitances are not positive"). The fit read the gate-to-VOUT capacitance from the drain current under gate drive. For the same 2000 um at 1 mA and tt, that reading was +0.275 pF with 200 fingers of 10 um, -0.293 pF with five devices of 200 fingers of 2 um, and -5.52 pF with one device of 1000 fingers. Read instead from the gate current with the drain driven, the same three give 0.331 pF, 0.334 pF and 0.334 pF (ngspice, kit models, scratch decks). The drain current under gate drive also holds the channel's transcapacitance, and the kit's model gives one device of 1000 fingers twenty times the transcapacitance of five devices of 200. Fix: the fit reads the capacitance from the gate current with the drain driven, and the pass device is written as the five rows of 200 fingers that are drawn. At tt the model bench then reads 2.91 % undershoot error and a 34.47 MHz pass-gate pole at 10 mA, against 3.15 % and 36.14 MHz before (signoff sim, model bench). At 1 mA and tt the 2 um fingers need 7 mV less VSG than the 10 um ones (0.697 V against 0.704 V, scratch decks), and the sense finger now matches them.
 
 
-## 35. Serial writes that stopped the simulator
+## 35. Newton runaway on the register's cells
 
-After sections 32 and 33, a write still stopped ngspice whenever the netlist changed slightly, with no change in the circuit. Moving the 30 fF VFB load from the divider to the top level did it, and so did the drawn divider's extraction or the pass device's new fingers. Each time the function bench at ss_cold stopped at 62.4 us, or trim_startup's late-reset case at tt at 15.2 us. Both times are the fifth rising SCK edge, where LOAD moves the code into the register. SCK was a pulse source with 0.1 ns edges, and at that edge the step control crossed the edge in one step of about 2 ns, after which Newton's iteration in the cells diverged. Fix: SCK is written as a PWL source in both benches, whose every corner is a breakpoint, as the trim search's SCK already was. With it, the function bench at ss_cold reads a 0.2879 % error and a 0.9193 % write step, and trim_startup's late-reset case at tt a 1.2291 V peak (signoff sim, this revision's circuit), where both had stopped before.
+The stops of sections 32 and 33 have one cause, which lies in ngspice's handling of the kit's OSDI models and not in the circuit. The PSP103 model has no voltage limiting, so a Newton iteration over a long step through a fast change in the register's cells can overshoot and run away. ngspice then rejects the step and retries it with an eighth of the step, but its OSDI interface evaluates the models at the last Newton iterate rather than at the last accepted point. Every retry therefore starts from the runaway values, which grow to about 1e70 V and then to NaN, and the step is cut down to the minimum. The trouble is reported on VREF only because VREF is the first unknown after the two source nodes, so more capacitance on VREF could not help.
 
-The late-reset case at ss_cold also ran through once its charge tolerance was lowered to 1e-16 C, below the 1 fC that a cell node holds. It then read a 1.2280 V peak, 1.2165 V at code 15 and 1.1973 V after the reset (signoff sim, a single run of about 20 minutes). That setting is not in the bench yet, so the late-reset rows still run at tt and ff_hot.
+Both stops were traced in copies of the decks that signoff wrote (trim_startup with the late reset at ss_cold, and function at ss_cold with the drawn divider). With ngspice's debug output on, both printed "non-convergence, node vref is nan" before the stop. A copy of the kit's PSP103 source compiled with OpenVAF reproduced both stops within a few nanoseconds, and a print of each device's terminal voltages on every evaluation showed the sequence.
+
+- In trim_startup's late-reset case at ss_cold, the copy's step from 3.9521 us to 3.9553 us (3.1 ns) came while the undecided flip-flops settled with VOUT at 0.76 V. The first Newton update put an inner node of one flip-flop's output stage at 2.40 V, the iterate passed 1e70 V in the 14th iteration, and the first evaluation of each of the 12 retries was already at NaN.
+- In the function bench at ss_cold, ngspice did not set the breakpoint at the end of SCK's fifth rise (62.4001 us), so the step after the corner at 62.4 us went to 62.402 us, across the whole 0.1 ns edge. The SCK pin cell's inner node went to -5.3 V in the first iteration. After the corners of the earlier edges the step was 10 ps. The late-reset stop at tt in section 33, at 15.4 us, also falls on that bench's fifth SCK edge.
+
+The stops came back whenever the netlist changed slightly with no change in the circuit: moving the 30 fF VFB load from the divider to the top level, the drawn divider's extraction, or the pass device's new fingers (section 34), at 62.4 us in the function bench at ss_cold or at 15.2 us in trim_startup's late-reset case at tt. Fix: SCK is written as a PWL with the same edges in both benches, because ngspice sets a breakpoint at every PWL corner, as it does for SDI and LOAD and in the trim search. On this revision's circuit the function bench at ss_cold then reads a 0.2879 % error and a 0.9193 % write step, and the late-reset case at tt a 1.2291 V peak (signoff sim). With the drawn divider's extraction in place of its schematic (signoff sim, a scratch configuration), the same change carried the function bench through at every corner.
+
+The flip-flops' undecided power-up is a second trigger, which the PWL does not remove. ngspice's charge tolerance (chgtol, 10 fC by default) hides the settling of a cell node that holds about 1 fC. With chgtol at 0.1 fC the late-reset case ran through at ss_cold, with a 1.2280 V peak, 1.2165 V at code 15 and 1.1973 V after the reset, and with the drawn divider at every corner. Runs with 1 fC and 0.01 fC also passed that point, so the value is not tuned to one run. Each late-reset case then takes 17 to 20 minutes, against 3.5 minutes before, so the setting waits for the macro's next sign-off run, and the late-reset rows still run at tt and ff_hot.
