@@ -172,7 +172,7 @@ The table below gives the agreement at each corner (signoff run, model bench).
 | ss_cold | 22.12 mV                | 24.17 mV          | 9.3 %  |
 | ff_hot  | 32.41 mV                | 30.89 mV          | 4.7 %  |
 
-The fitted model's quiescent current at a 50 uA load reads 43.2 uA at tt (model bench), against 42.7 uA on the transistors (iq bench).
+The fitted model's quiescent current at a 50 uA load reads 43.2 uA at tt (model bench), against 42.7 uA on the transistors (iq bench), both in the signoff run named in the datasheet (section 5 there).
 
 `make records` fits the model at each corner and its own supply with the same bench and runs two 11 ms load profiles on it at the corner's supply and temperature, with 0 pF and 200 pF: ten 10 mA bursts of 200 us from a 50 uA idle, one every 1 ms with 1 us edges, and a sweep from 50 uA to 10 mA in 5 ms and back. runs/load_profile.txt records each run's peak, lowest VOUT, time-averaged error and time outside 1.2 V +-3 %. In the bursts the model stays between 1.0894 V and 1.3042 V (both at ff_hot, 0 pF), and leaves the +-3 % window for 19 us to 25 us in all over the ten bursts, about 1 us at each edge. The sweep stays inside the window at every corner. On the same edges the transistors reach 1.074 V at ff_hot and 0 pF (fullstep bench), so the model's boost, taken from the boost_block bench and not fitted, reads the full-range step's undershoot about 15 mV short.
 
