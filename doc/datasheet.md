@@ -8,7 +8,7 @@ kusadaptldo is a hard macro that supplies 1.2 V to the sg13_lv readout domain of
 
 The pass device is a common-source PMOS whose gate is driven by a PMOS source follower. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop's bandwidth therefore rise with the load, while the quiescent current stays below 50 uA at light load. A Miller capacitor with a small nulling resistor from the amplifier output (EAO) to VOUT makes EAO the dominant pole at every load.
 
-Three further paths hold VOUT through transients. A class-AB supply feedforward pushes about Cc x dVIN/dt into or out of EAO, so the pass gate follows supply steps in both directions and VOUT does not overshoot at power-up. A transient boost, a replica of the error pair used as a window detector on VFB, raises the amplifier's tail and either clamps VOUT or pulls the pass gate down once VFB leaves its window, and carries only its bias inside it. A bleed of twenty sense currents, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
+Three further paths hold VOUT through transients. A class-AB supply feedforward pushes about Cc x dVIN/dt into or out of EAO, so the pass gate follows supply steps in both directions and VOUT does not overshoot on the specification's 10 us supply ramp. Faster ramps at light load do overshoot (section 13, the fast-ramp row startup_fast_peak). A transient boost, a replica of the error pair used as a window detector on VFB, raises the amplifier's tail and either clamps VOUT or pulls the pass gate down once VFB leaves its window, and carries only its bias inside it. A bleed of twenty sense currents, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
 
 The divider is trimmed in 16 codes of about 0.23 % each, written once at test over a four-pin serial port from the readout domain (section 10).
 
@@ -331,4 +331,4 @@ The items below are not met, not built or not written. Each stands in signoff/pe
 | strap_drops                        | open finding P2 of the design review: the 10 mA straps of VIN and VOUT are not drawn, so their drops are in no figure and the divider's top has no Kelvin tap to the VOUT pin                                                                                                                                                                                                                              |
 <!-- end of pending -->
 
-The fast-edge rows of section 6 that are missed stay open: with 300 ns load edges the full-range step takes VOUT from 0.9958 V to 1.3817 V at ff_hot and 0 pF, and a 1.5 us supply ramp to 3.3 V at 50 uA peaks at 1.3438 V at ss_cold and 200 pF and takes 8.17 us to ring down to 1 %, while at 10 mA the fast ramp stays at or below 1.2005 V. With either detector of the transient boost held on, the loop at PG reads -176.2 deg (over, ff_hot) and 2.19 deg (under, tt) at 50 uA and 200 pF. Three changes of the boost were tried and taken back (design notes, section 27). The output noise at tt and 1 mA is 216.2 nV/rtHz at 1 kHz, 63.4 nV/rtHz at 100 kHz and 27.69 uV rms from 10 Hz to 100 kHz, and at 10 mA 190.2 nV/rtHz, 41.1 nV/rtHz and 21.48 uV rms (make noise, runs/noise.txt, extracted core, with the other corners there). The pass device and the divider are schematic with estimated wire loads, so the drops on the 10 mA straps are not in any figure, and there is no GDS or LEF of the whole macro. Supply dips below 2.5 V are outside the specified range and are not covered. The rows of section 5 run at the trim's reset code, so vout_low and vout_high give the untrimmed spread; what the trim leaves is in section 10.
+The fast-edge rows of section 6 that are missed stay open: with 300 ns load edges the full-range step takes VOUT from 0.9958 V to 1.3817 V at ff_hot and 0 pF, and a 1.5 us supply ramp to 3.3 V at 50 uA peaks at 1.3438 V at ss_cold and 200 pF and takes 8.17 us to ring down to 1 %, while at 10 mA the fast ramp stays at or below 1.2005 V. With either detector of the transient boost held on, the loop at PG reads -176.2 deg (over, ff_hot) and 2.19 deg (under, tt) at 50 uA and 200 pF. Three changes of the boost were tried and taken back (design notes, section 27). The output noise at tt, which excludes the noise of the reference and of its 20 kOhm source resistance (both reach VOUT with the divider's gain of 1.09), is 216.2 nV/rtHz at 1 kHz, 63.4 nV/rtHz at 100 kHz and 27.69 uV rms from 10 Hz to 100 kHz at 1 mA, and 190.2 nV/rtHz, 41.1 nV/rtHz and 21.48 uV rms at 10 mA (make noise, runs/noise.txt, extracted core, with the other corners there). The pass device and the divider are schematic with estimated wire loads, so the drops on the 10 mA straps are not in any figure, and there is no GDS or LEF of the whole macro. Supply dips below 2.5 V are outside the specified range and are not covered. The rows of section 5 run at the trim's reset code, so vout_low and vout_high give the untrimmed spread; what the trim leaves is in section 10.
