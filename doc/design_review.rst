@@ -356,7 +356,7 @@ A review of the drawn macro raised the cases below: edges faster than the own ro
    * - T7
      - No figure gave the output noise.
      - low
-     - The noise bench runs .noise at 1 mA and 10 mA with 200 pF. rhigh and rppd make their 4kT/R noise (tests/cases/resistor_noise.sp). At tt the noise is 216.2 nV/rtHz at 1 kHz, 63.4 nV/rtHz at 100 kHz and 27.69 uV rms from 10 Hz to 100 kHz at 1 mA (design notes, section 26).
+     - The noise bench runs .noise at 1 mA and 10 mA with 200 pF. rhigh and rppd make their 4kT/R noise (tests/cases/resistor_noise.sp). At tt, without the noise of the reference and of its 20 kOhm source resistance, the noise is 216.2 nV/rtHz at 1 kHz, 63.4 nV/rtHz at 100 kHz and 27.69 uV rms from 10 Hz to 100 kHz at 1 mA (design notes, section 26).
      - runs/noise.txt (``make noise``).
    * - T8
      - The record scripts carried a TOML reader of their own.
