@@ -2,7 +2,7 @@
 
 kusadaptldo is a capacitor-less low-dropout regulator hard macro on IHP SG13G2. It supplies 1.2 V at 50 uA to 10 mA to the sg13_lv readout domain of a sensor chip, from a 2.5 V to 3.6 V supply, over -40 C to 125 C, with 0 pF to 200 pF on its output and no external capacitor. Every device is an sg13_hv transistor or a kit passive.
 
-The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 43 uA (iq bench, tt). A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A class-AB sensor on a 5 pF capacitor pushes about Cc x dVIN/dt into or out of the amplifier output, so the pass gate follows supply steps in both directions and VOUT does not overshoot on the specification's 10 us supply ramp. Faster ramps at light load do overshoot (datasheet, section 13, the fast-ramp row startup_fast_peak). A replica of the error pair watches VFB. Outside a window of 15 mV to 31 mV at VFB, by corner (boost_block bench, runs/crossings.txt), it raises the amplifier's tail, and it either clamps VOUT or pulls the pass gate down, so a load step from 50 uA to 10 mA or back with 1 us edges keeps VOUT between 1.07 V and 1.29 V at every corner (fullstep bench, extracted core). Inside the window it carries only its bias, so the loop's small-signal response is that of the amplifier. A bleed of 2 % of the load, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
+The pass gate is driven by a PMOS source follower whose pull-up current follows the load. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop bandwidth therefore rise with load, while the standby current stays near 43 uA (iq bench, tt). A Miller capacitor with a small nulling resistor from the amplifier output to VOUT makes the amplifier output the dominant pole at every load. A class-AB sensor on a 5 pF capacitor pushes about Cc x dVIN/dt into or out of the amplifier output, so the pass gate follows supply steps in both directions and VOUT rises at most 3.03 mV above its settled value on the specification's 10 us supply ramp at the three corners (startup bench, extracted core, ss_cold, 50 uA, 200 pF). Faster ramps at light load overshoot further (datasheet, section 13, the fast-ramp row startup_fast_peak). A replica of the error pair watches VFB. Outside a window of 15 mV to 31 mV at VFB, by corner (boost_block bench, runs/crossings.txt), it raises the amplifier's tail, and it either clamps VOUT or pulls the pass gate down, so a load step from 50 uA to 10 mA or back with 1 us edges keeps VOUT between 1.07 V and 1.29 V at every corner (fullstep bench, extracted core). Inside the window it carries only its bias, so the loop's small-signal response is that of the amplifier. A bleed of 2 % of the load, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
 
 The datasheet, doc/datasheet.md, gives the operating conditions, every row with its least, typical and greatest figure, its source and the run that made it, the transients, the main curves and the core's area.
 

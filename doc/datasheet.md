@@ -8,7 +8,7 @@ kusadaptldo is a hard macro that supplies 1.2 V to the sg13_lv readout domain of
 
 The pass device is a common-source PMOS whose gate is driven by a PMOS source follower. A sense PMOS at 1/1000 of the pass width copies the pass current, and mirrors add that copy to the follower's pull-up and to the error amplifier's tail. The pass-gate pole and the loop's bandwidth therefore rise with the load, while the quiescent current stays below 50 uA at light load. A Miller capacitor with a small nulling resistor from the amplifier output (EAO) to VOUT makes EAO the dominant pole at every load.
 
-Three further paths hold VOUT through transients. A class-AB supply feedforward pushes about Cc x dVIN/dt into or out of EAO, so the pass gate follows supply steps in both directions and VOUT does not overshoot on the specification's 10 us supply ramp. Faster ramps at light load do overshoot (section 13, the fast-ramp row startup_fast_peak). A transient boost, a replica of the error pair used as a window detector on VFB, raises the amplifier's tail and either clamps VOUT or pulls the pass gate down once VFB leaves its window, and carries only its bias inside it. A bleed of twenty sense currents, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
+Three further paths hold VOUT through transients. A class-AB supply feedforward pushes about Cc x dVIN/dt into or out of EAO, so the pass gate follows supply steps in both directions and VOUT rises at most 3.03 mV above its settled value on the specification's 10 us supply ramp at the three corners (startup bench, extracted core: 1.2003 V against 1.1973 V at ss_cold, 50 uA and 200 pF). Faster ramps at light load overshoot further (section 13, the fast-ramp row startup_fast_peak). A transient boost, a replica of the error pair used as a window detector on VFB, raises the amplifier's tail and either clamps VOUT or pulls the pass gate down once VFB leaves its window, and carries only its bias inside it. A bleed of twenty sense currents, held for about 1.6 us, keeps the pass device out of deep weak inversion just after a load release.
 
 The divider is trimmed in 16 codes of about 0.23 % each, written once at test over a four-pin serial port from the readout domain (section 10).
 
